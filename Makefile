@@ -1,0 +1,55 @@
+#-------------------------------------------------------------------------------
+# Makefile  build, tests and sign-off of the revramp macro
+#-------------------------------------------------------------------------------
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+KIT_LIB   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+RTL       = rtl/revramp_logic.sv
+CONFIGS   = $(wildcard signoff/*.toml)
+LEVEL    ?= 0.9
+TRIM     ?= 8
+
+export TMPDIR ?= /tmp
+
+.PHONY: all rtl logic test signoff check convert clean
+
+all: rtl logic
+
+#---------------------------------------- sequencer views
+rtl: build/rtl/revramp_cosim.vvp
+
+build/rtl/revramp_cosim.vvp: rtl/revramp_cosim.sv $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+logic: build/logic/revramp_logic.spice
+
+build/logic/cells.lib: $(KIT_LIB)
+	mkdir -p $(@D)
+	cp $< $@
+
+build/logic/revramp_logic.json: flow/synth.ys $(RTL) build/logic/cells.lib
+	yosys -q -l build/logic/synth.log -s flow/synth.ys
+
+build/logic/revramp_logic.spice: build/logic/revramp_logic.json revramp/gates.py
+	$(PYTHON) -m revramp.gates $< $(KIT_SPICE) $@
+
+#---------------------------------------- checks
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff
+
+#---------------------------------------- one conversion at tt
+convert: rtl
+	$(PYTHON) -m revramp.convert --level $(LEVEL) --trim $(TRIM)
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+bias start-up from a 1 us and a 100 us supply ramp
+*-------------------------------------------------------------------------------
+* startup.sp  bias start-up with its real loads
+*-------------------------------------------------------------------------------
+.include ../cells/bias.spice
+.include ../cells/coarse_source.spice
+.include ../cells/fine_source.spice
+
+.param tramp=1u
+
+*---------------------------------------- supply ramp from 0 V
+vdd       vdd   0     pwl(0 0 {tramp} {vdd})
+
+*---------------------------------------- bias and its loads, sources idle
+xbias     vdd   0     pre   thr   finm  crs   bias
+vmfin     finm  fin   0
+* stand-ins for the comparator inputs
+xpre      pre   pre   0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xthr      thr   thr   0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcoarse   vdd   0     outc  0     vdd   crs   coarse_source
+xfine     vdd   0     outf  0     vdd   fin   0     0     0     vdd   fine_source
+cout_c    outc  0     1.5p
+cout_f    outf  0     1.5p
+
+.control
+* 1 us ramp
+tran 20n 41u
+let ifin = i(vmfin)
+meas tran final_1us avg ifin from=36u to=41u
+* last time the IBFIN current is 2% away from its final value
+let err = abs(ifin/final_1us - 1)
+meas tran last_1us when err=0.02 cross=last
+let settle_1us_us = (last_1us - 1u)*1e6
+if settle_1us_us < 0
+  let settle_1us_us = 0
+end
+print settle_1us_us
+
+* 100 us ramp
+alterparam tramp=100u
+reset
+tran 50n 140u
+let ifin = i(vmfin)
+meas tran final_100us avg ifin from=135u to=140u
+let err = abs(ifin/final_100us - 1)
+meas tran last_100us when err=0.02 cross=last
+let settle_100us_us = (last_100us - 100u)*1e6
+if settle_100us_us < 0
+  let settle_100us_us = 0
+end
+print settle_100us_us
+
+* worse of the two
+let settle_us = tran1.settle_1us_us
+if settle_100us_us > settle_us
+  let settle_us = settle_100us_us
+end
+print settle_us
+.endc
+.end

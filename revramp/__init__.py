@@ -1,0 +1,1 @@
+"""revramp: scripts, measurements and production trim of the revramp ADC macro."""

@@ -1,0 +1,142 @@
+#-------------------------------------------------------------------------------
+# convert.py  DC conversions on transistors with production trim
+#-------------------------------------------------------------------------------
+"""The convert bench: production trim on transistors, then DC levels.
+
+Every conversion is its own single-threaded ngspice run of the same netlist, so a
+mismatch sample is the same chip in all of them. The trim reads its tester
+record from the first wave of runs; the second wave converts the levels at the
+code that it returns.
+"""
+
+import argparse
+import sys
+
+from . import converter, ngspice, trim
+
+PERIOD = 1e9 / 6e6                        # ns
+FIRST_EDGE = 20.0                         # ns, first rising clock edge
+VALID_EDGE = FIRST_EDGE + 11 * PERIOD     # twelfth rising edge
+STOP = VALID_EDGE + 16.0
+LEVELS = [converter.VREFN + step / 7 * (converter.VREFP - converter.VREFN) for step in range(8)]
+TESTER_LEVELS = (0.65, 1.15)
+TESTER_CODES = (8, 0)
+UNTRIMMED = 8
+BEYOND = {"below": (0.35, 0), "above": (1.45, converter.FULL_SCALE - 1)}
+CODE_BITS = [f"code{bit}" for bit in range(converter.BITS)]
+
+
+def bench_sources(level, trim_code):
+    """Supply, references, input, clock, reset and trim, each through a real source impedance."""
+    trims = "\n".join(f"vtrim{bit} trim{bit}_src 0 {{vdd * {trim_code >> bit & 1}}}\nrtrim{bit} trim{bit}_src trim{bit} 1k"
+                      for bit in range(4))
+    return f"""
+*---------------------------------------- supply and references
+vdd    vdd_src   0 {{vdd}}
+rdd    vdd_src   vdd 1
+vrefp  vrefp_src 0 {converter.VREFP}
+rrefp  vrefp_src vrefp 50
+vcm    vcm_src   0 {converter.VCM}
+rcm    vcm_src   vcm 50
+vrefn  vrefn_src 0 {converter.VREFN}
+rrefn  vrefn_src vrefn 50
+
+*---------------------------------------- input, clock, reset, trim
+vin    vin_src   0 {level:.6f}
+rin    vin_src   vin 100
+vclk   clk_src   0 pulse(0 {{vdd}} {FIRST_EDGE}n 0.2n 0.2n {PERIOD / 2 - 0.2:.4f}n {PERIOD:.4f}n)
+rclk   clk_src   clk 50
+vrst   rst_src   0 pwl(0 {{vdd}} 2n {{vdd}} 2.2n 0 12n 0 12.2n {{vdd}})
+rrst   rst_src   rst_n 1k
+{trims}
+"""
+
+
+def conversion_deck(level, trim_code, extra="", options=ngspice.TRANSIENT_OPTIONS):
+    """One conversion from reset; prints the code bits at the first VALID."""
+    pins = " ".join(CODE_BITS)
+    loads = "\n".join(f"cl{bit} code{bit} 0 20f" for bit in range(converter.BITS))
+    reads = "\n".join(f".meas tran {bit} find v({bit}) at={VALID_EDGE + 12:.3f}n" for bit in CODE_BITS)
+    return f"""* revramp conversion of {level:.4f} V at trim code {trim_code}
+{ngspice.header()}{ngspice.netlist()}{ngspice.top()}
+{bench_sources(level, trim_code)}
+*---------------------------------------- macro
+xadc vdd 0 vin vrefp vcm vrefn clk rst_n trim0 trim1 trim2 trim3 {pins} valid revramp
+{loads}
+clv valid 0 20f
+{extra}
+.save v(valid) {" ".join(f"v({bit})" for bit in CODE_BITS)}
+{options}
+.tran 0.5n {STOP:.3f}n
+.meas tran valid_rise when v(valid)={{vdd/2}} rise=1
+{reads}
+.meas tran vdd_level find v(vdd) at=1n
+.end
+"""
+
+
+def code_of(values):
+    """The code from its printed bits; the conversion must have ended at the twelfth edge."""
+    if not VALID_EDGE < values["valid_rise"] * 1e9 < VALID_EDGE + 5:
+        raise ngspice.SimulationError(f"VALID rose at {values['valid_rise'] * 1e9:.1f} ns, not after the edge at {VALID_EDGE:.1f} ns")
+    half = values["vdd_level"] / 2
+    return sum((values[bit] > half) << index for index, bit in enumerate(CODE_BITS))
+
+
+def convert(points, folder):
+    """Codes and CPU seconds for (label, level, trim code) points, run in parallel."""
+    jobs = [(conversion_deck(level, code), folder, label, ["valid_rise", "vdd_level", *CODE_BITS]) for label, level, code in points]
+    results = ngspice.run_many(jobs)
+    return [code_of(values) for values, _ in results], [cpu for _, cpu in results]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m revramp.convert")
+    parser.add_argument("--level", type=float, help="convert this one DC level at the given trim code and print the code")
+    parser.add_argument("--trim", type=int, default=UNTRIMMED)
+    args = parser.parse_args(argv)
+    folder = ngspice.work_folder("convert")
+
+    if args.level is not None:
+        (code,), (cpu,) = convert([("level", args.level, args.trim)], folder)
+        print(f"code = {code}")
+        print(f"cpu_s_per_conversion = {cpu:.1f}")
+        return 0
+
+    # tester record from the first wave
+    points = [(f"tester_{level:.2f}V_code{code}", level, code) for code in TESTER_CODES for level in TESTER_LEVELS]
+    codes, cpu = convert(points, folder)
+    record = [trim.HEADER, " ".join(trim.COLUMNS)] + [f"{level} {code} {result}" for (_, level, code), result in zip(points, codes)]
+    (folder / "tester_record.txt").write_text("\n".join(record) + "\n")
+    rows = trim.read_record((folder / "tester_record.txt").read_text())
+    trim_code, slope, offsets = trim.solve(rows)
+    untrimmed = converter.worst_error([(level, result) for (_, level, code), result in zip(points, codes) if code == UNTRIMMED])
+
+    # levels at the trimmed code, and one input beyond each end
+    points = [(f"level{index}", level, trim_code) for index, level in enumerate(LEVELS)]
+    points += [(f"beyond_{side}", level, trim_code) for side, (level, _) in BEYOND.items()]
+    results, more = convert(points, folder)
+    cpu += more
+    pairs = list(zip(LEVELS, results))
+    for index, (level, code) in enumerate(pairs):
+        print(f"level{index}_v = {level:.4f}")
+        print(f"level{index}_code = {code}")
+    for (side, (_, end)), code in zip(BEYOND.items(), results[len(LEVELS):]):
+        print(f"beyond_{side}_distance = {abs(code - end)}")
+
+    for trim_level, offset in sorted(offsets.items()):
+        print(f"offset_code{trim_level}_lsb = {offset:.3f}")
+    print(f"offset_per_code_lsb = {slope:.3f}")
+    print(f"trim_code = {trim_code}")
+    print(f"code_error_untrimmed_lsb = {abs(untrimmed):.3f}")
+    print(f"code_error_lsb = {abs(converter.worst_error(pairs)):.3f}")
+    print(f"cpu_s_per_conversion = {sum(cpu) / len(cpu):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, trim.RecordError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,165 @@
+#-------------------------------------------------------------------------------
+# residue.py  residue-stage linearity and ramp timing after trim
+#-------------------------------------------------------------------------------
+"""The residue bench: production trim, then one residue cycle a point.
+
+Each point is a short run of the stage alone. The bench stands in for the
+sequencer with levels through the same kit gates: set X tracks VIN for half a
+cycle and samples it at the falling edge, then transfers once with d held at 0
+while the other set samples VO. The residue is VO when S opens.
+"""
+
+import sys
+
+import numpy
+
+from . import convert, converter, ngspice, trim
+
+PERIOD = 1e9 / 6e6
+HALF = PERIOD / 2
+POINTS = 21
+SWING = (converter.VREFN, converter.VREFP)      # VO of the sweep, d = 0
+EDGE = 0.15                                     # ns, sequencer output edges
+LOGIC_DELAY = 0.6                               # ns after the clock edge
+STOP = 2 * PERIOD - 3.0
+SETS = ("A", "B")
+
+# sequencer levels: (before the second rising edge, after it), with X the transferring set
+LEVELS = {
+    "LRUN": (0, 1), "LINSW": (1, 0), "LCRST": (1, 0),
+    "LXSEL_X": (0, 1), "LSUM_X": (1, 0), "LSMP_X": (0, 0), "LTOV_X": (1, 0),
+    "LDP_X": (0, 0), "LDZ_X": (0, 1), "LDN_X": (0, 0), "LOS_X": (0, 1),
+    "LXSEL_Y": (0, 0), "LSUM_Y": (1, 1), "LSMP_Y": (0, 1), "LTOV_Y": (1, 1),
+    "LDP_Y": (0, 0), "LDZ_Y": (0, 0), "LDN_Y": (0, 0), "LOS_Y": (0, 0),
+}
+STAGE_PORTS = ["LRUN", "LINSW", "LCRST", "LXSEL_A", "LXSEL_B", "LSUM_A", "LSUM_B", "LSMP_A", "LSMP_B",
+               "LTOV_A", "LDP_A", "LDZ_A", "LDN_A", "LTOV_B", "LDP_B", "LDZ_B", "LDN_B", "LOS_A", "LOS_B"]
+
+
+def sequencer_sources(active):
+    """PWL levels of the sequencer for one transfer on the given set."""
+    other = "B" if active == "A" else "A"
+    switch = PERIOD + LOGIC_DELAY
+    lines = []
+    for name, (before, after) in LEVELS.items():
+        node = name.replace("_X", f"_{active}").replace("_Y", f"_{other}")
+        first, second = (f"{{vdd * {level}}}" for level in (before, after))
+        lines.append(f"v{node.lower()} {node.lower()} 0 pwl(0 {first} {switch:.3f}n {first} {switch + EDGE:.3f}n {second})")
+    return "\n".join(lines)
+
+
+def cycle_measures(start, half_vdd):
+    """Residue, ramp ends and handover margin of the transfer that starts at start (ns)."""
+    return f""".save v(xstage.vo) v(xstage.vc) v(vcm) v(xstage.s) v(xstage.xcore.e1) v(q1) v(q2)
+.tran 0.5n {STOP:.3f}n
+.control
+run
+meas tran coarse_end when v(xstage.xcore.e1)={half_vdd} fall=1 td={start:.3f}n
+meas tran fine_end when v(xstage.s)={half_vdd} fall=1 td={start:.3f}n
+meas tran residue find v(xstage.vo) when v(xstage.s)={half_vdd} fall=1 td={start:.3f}n
+let above_vcm = v(xstage.vc) - v(vcm)
+meas tran handover max above_vcm from=$&coarse_end to=$&fine_end
+meas tran q1_end find v(q1) at={STOP - 1:.3f}n
+meas tran q2_end find v(q2) at={STOP - 1:.3f}n
+.endc
+"""
+
+
+def cycle_deck(active, level, trim_code, measures=cycle_measures):
+    """One sample of VIN on the active set and one transfer with d = 0."""
+    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {{vdd * {trim_code >> bit & 1}}}" for bit in range(4))
+    stage = (ngspice.ROOT / "cells/revramp_stage.spice").read_text()
+    clock = (f"pwl(0 {{vdd}} {HALF:.3f}n {{vdd}} {HALF + 0.2:.3f}n 0 {PERIOD:.3f}n 0 {PERIOD + 0.2:.3f}n {{vdd}} "
+             f"{PERIOD + HALF:.3f}n {{vdd}} {PERIOD + HALF + 0.2:.3f}n 0)")
+    start = PERIOD + HALF
+    measures = measures(start, ngspice.corner()[1] / 2)
+    return f"""* revramp residue cycle on set {active}, VIN {level:.5f} V, trim code {trim_code}
+{ngspice.header()}{ngspice.netlist()}{stage}
+*---------------------------------------- supply, references, input, clock
+vdd    vdd_src   0 {{vdd}}
+rdd    vdd_src   vdd 1
+vrefp  vrefp_src 0 {converter.VREFP}
+rrefp  vrefp_src vrefp 50
+vcm    vcm_src   0 {converter.VCM}
+rcm    vcm_src   vcm 50
+vrefn  vrefn_src 0 {converter.VREFN}
+rrefn  vrefn_src vrefn 50
+vin    vin_src   0 {level:.6f}
+rin    vin_src   vin 100
+vclk   clk_src   0 {clock}
+rclk   clk_src   clk 50
+{trims}
+
+*---------------------------------------- sequencer levels
+{sequencer_sources(active)}
+
+*---------------------------------------- stage, loaded as the sequencer loads it
+xstage vdd 0 vin vrefp vcm vrefn clk trim0 trim1 trim2 trim3
++ {" ".join(port.lower() for port in STAGE_PORTS)}
++ dh dl q1 q2 revramp_stage
+xldh dh 0 0 vdd vdd ldh sky130_fd_sc_hd__buf_1
+xldl dl 0 0 vdd vdd ldl sky130_fd_sc_hd__buf_1
+xlq1 q1 0 0 vdd vdd lq1 sky130_fd_sc_hd__buf_1
+xlq2 q2 0 0 vdd vdd lq2 sky130_fd_sc_hd__buf_1
+
+{measures}.end
+"""
+
+
+def fit(levels, residues):
+    """Slope, and the largest deviation from the best-fit line, of VO against VIN."""
+    slope, intercept = numpy.polyfit(levels, residues, 1)
+    return slope, numpy.max(numpy.abs(numpy.asarray(residues) - (slope * numpy.asarray(levels) + intercept)))
+
+
+def main():
+    folder = ngspice.work_folder("residue")
+
+    # production trim, as the convert bench does it
+    points = [(f"tester_{level:.2f}V_code{code}", level, code) for code in convert.TESTER_CODES for level in convert.TESTER_LEVELS]
+    codes, cpu = convert.convert(points, folder)
+    rows = [(level, code, result) for (_, level, code), result in zip(points, codes)]
+    trim_code, _, _ = trim.solve(rows)
+
+    # one transfer a point; VIN gives VO = 2 VIN - VCM across the swing
+    outputs = numpy.linspace(*SWING, POINTS)
+    levels = (outputs + converter.VCM) / 2
+    jobs = [(cycle_deck(active, level, trim_code), folder, f"set{active}_{index:02d}",
+             ["coarse_end", "fine_end", "residue", "handover", "q1_end", "q2_end"])
+            for active in SETS for index, level in enumerate(levels)]
+    results = ngspice.run_many(jobs)
+    cycle_cpu = [seconds for _, seconds in results]
+
+    slopes, deviations, ends, margins = {}, [], [], []
+    for number, active in enumerate(SETS):
+        values = [values for values, _ in results[number * POINTS:(number + 1) * POINTS]]
+        start = (PERIOD + HALF) * 1e-9
+        for value in values:
+            if min(value["q1_end"], value["q2_end"]) < 0.5:
+                raise ngspice.SimulationError(f"set {active}: a cycle timed out before its fine decision")
+        slope, deviation = fit(levels, [value["residue"] for value in values])
+        slopes[active] = slope
+        deviations.append(deviation)
+        ends += [(value["fine_end"] - start) * 1e9 for value in values]
+        margins += [value["handover"] * 1e3 for value in values]
+        print(f"gain_{active.lower()} = {slope:.5f}")
+        print(f"deviation_{active.lower()}_mv = {deviation * 1e3:.4f}")
+
+    print(f"trim_code = {trim_code}")
+    print(f"fine_end_ns = {max(ends):.2f}")
+    print(f"fine_margin_pct = {100 * (HALF - max(ends)) / HALF:.2f}")
+    print(f"handover_margin_mv = {min(margins):.2f}")
+    print(f"deviation_mv = {max(deviations) * 1e3:.4f}")
+    gap = abs(slopes["A"] - slopes["B"]) * (SWING[1] - converter.VCM) / 2 / converter.LSB
+    print(f"gain_difference_lsb = {gap:.3f}")
+    print(f"cpu_s_per_conversion = {sum(cpu) / len(cpu):.1f}")
+    print(f"cpu_s_per_cycle = {sum(cycle_cpu) / len(cycle_cpu):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, trim.RecordError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
