@@ -11,7 +11,7 @@
 + TOV_A DP_A DZ_A DN_A TOV_B DP_B DZ_B DN_B OS_A OS_B
 
 *---------------------------------------- clock and delay taps
-xclk  CLK  VSS VSS VDD VDD CLKP sky130_fd_sc_hd__clkbuf_4
+xclk  CLK  VSS VSS VDD VDD CLKP sky130_fd_sc_hd__clkbuf_2
 xb0   CLKP VSS VSS VDD VDD a0   sky130_fd_sc_hd__buf_1
 
 xr1   a0 r1 VSS sky130_fd_pr__res_high_po w=0.35 l=15    $ tap 1, 2.5 ns with c1
@@ -32,39 +32,39 @@ xb4   r4 VSS VSS VDD VDD a4 sky130_fd_sc_hd__buf_1
 * sequencer reads them at that edge with a tap of hold margin. The comparator
 * resets its input and cancels its offset from tap 1 to tap 2, which needs
 * 20 ns at ss_cold.
-xpr   a1   VSS VSS VDD VDD PR   sky130_fd_sc_hd__buf_2
+xpr   a1   VSS VSS VDD VDD PR   sky130_fd_sc_hd__buf_1
 xcrw  a2   a1 VSS VSS VDD VDD crw sky130_fd_sc_hd__and2b_1    $ reset from tap 1 to tap 2
-xcrs  LCRST crw VSS VSS VDD VDD CRST sky130_fd_sc_hd__or2_2
+xcrs  LCRST crw VSS VSS VDD VDD CRST sky130_fd_sc_hd__or2_1
 xa3n  a3   VSS VSS VDD VDD a3n  sky130_fd_sc_hd__inv_1
 xxok  CLKP a3n VSS VSS VDD VDD xok sky130_fd_sc_hd__nand2_1   $ comparator free from the edge to tap 3
 xa4n  a4   VSS VSS VDD VDD a4n  sky130_fd_sc_hd__inv_1
-xdok  CLKP a4n VSS VSS VDD VDD dok sky130_fd_sc_hd__nand2_2   $ capacitor switches free until tap 4
+xdok  CLKP a4n VSS VSS VDD VDD dok sky130_fd_sc_hd__nand2_1   $ capacitor switches free until tap 4
 xhh   CLKP a4  VSS VSS VDD VDD hh  sky130_fd_sc_hd__and2_2    $ late high half
 
 *---------------------------------------- stage controls
-xrun  LRUN  VSS VSS VDD VDD RUN  sky130_fd_sc_hd__buf_2
-xins  LINSW VSS VSS VDD VDD INSW sky130_fd_sc_hd__buf_2
-xpre  LRUN  hh  VSS VSS VDD VDD PRESET sky130_fd_sc_hd__and2_4
+xrun  LRUN  VSS VSS VDD VDD RUN  sky130_fd_sc_hd__buf_1
+xins  LINSW VSS VSS VDD VDD INSW sky130_fd_sc_hd__buf_1
+xpre  LRUN  hh  VSS VSS VDD VDD PRESET sky130_fd_sc_hd__and2_1
 
-xxa   LXSEL_A xok VSS VSS VDD VDD XCON_A sky130_fd_sc_hd__and2_2
-xxb   LXSEL_B xok VSS VSS VDD VDD XCON_B sky130_fd_sc_hd__and2_2
+xxa   LXSEL_A xok VSS VSS VDD VDD XCON_A sky130_fd_sc_hd__and2_1
+xxb   LXSEL_B xok VSS VSS VDD VDD XCON_B sky130_fd_sc_hd__and2_1
 
 * The sampling set closes its summing switch in the late high half and holds it
 * through S in the low half.
-xsa   LSUM_A hh LSMP_A S VSS VSS VDD VDD SUM_A sky130_fd_sc_hd__a22o_2
-xsb   LSUM_B hh LSMP_B S VSS VSS VDD VDD SUM_B sky130_fd_sc_hd__a22o_2
+xsa   LSUM_A hh LSMP_A S VSS VSS VDD VDD SUM_A sky130_fd_sc_hd__a22o_1
+xsb   LSUM_B hh LSMP_B S VSS VSS VDD VDD SUM_B sky130_fd_sc_hd__a22o_1
 
 *---------------------------------------- capacitor set A
-xta   LTOV_A dok VSS VSS VDD VDD TOV_A sky130_fd_sc_hd__and2_2
-xpa   LDP_A  dok VSS VSS VDD VDD DP_A  sky130_fd_sc_hd__and2_2
-xza   LDZ_A  dok VSS VSS VDD VDD DZ_A  sky130_fd_sc_hd__and2_2
-xna   LDN_A  dok VSS VSS VDD VDD DN_A  sky130_fd_sc_hd__and2_2
-xoa   LOS_A  dok VSS VSS VDD VDD OS_A  sky130_fd_sc_hd__and2_2
+xta   LTOV_A dok VSS VSS VDD VDD TOV_A sky130_fd_sc_hd__and2_1
+xpa   LDP_A  dok VSS VSS VDD VDD DP_A  sky130_fd_sc_hd__and2_1
+xza   LDZ_A  dok VSS VSS VDD VDD DZ_A  sky130_fd_sc_hd__and2_1
+xna   LDN_A  dok VSS VSS VDD VDD DN_A  sky130_fd_sc_hd__and2_1
+xoa   LOS_A  dok VSS VSS VDD VDD OS_A  sky130_fd_sc_hd__and2_1
 
 *---------------------------------------- capacitor set B
-xtb   LTOV_B dok VSS VSS VDD VDD TOV_B sky130_fd_sc_hd__and2_2
-xpb   LDP_B  dok VSS VSS VDD VDD DP_B  sky130_fd_sc_hd__and2_2
-xzb   LDZ_B  dok VSS VSS VDD VDD DZ_B  sky130_fd_sc_hd__and2_2
-xnb   LDN_B  dok VSS VSS VDD VDD DN_B  sky130_fd_sc_hd__and2_2
-xob   LOS_B  dok VSS VSS VDD VDD OS_B  sky130_fd_sc_hd__and2_2
+xtb   LTOV_B dok VSS VSS VDD VDD TOV_B sky130_fd_sc_hd__and2_1
+xpb   LDP_B  dok VSS VSS VDD VDD DP_B  sky130_fd_sc_hd__and2_1
+xzb   LDZ_B  dok VSS VSS VDD VDD DZ_B  sky130_fd_sc_hd__and2_1
+xnb   LDN_B  dok VSS VSS VDD VDD DN_B  sky130_fd_sc_hd__and2_1
+xob   LOS_B  dok VSS VSS VDD VDD OS_B  sky130_fd_sc_hd__and2_1
 .ends driver

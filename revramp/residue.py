@@ -4,9 +4,9 @@
 """The residue bench: production trim, then one residue cycle a point.
 
 Each point is a short run of the stage alone. The bench stands in for the
-sequencer with levels through the same kit gates: set X tracks VIN for half a
-cycle and samples it at the falling edge, then transfers once with d held at 0
-while the other set samples VO. The residue is VO when S opens.
+sequencer with levels through the same kit gates: set X starts on VIN and
+samples it at a falling edge, then transfers once with d held at 0 while the
+other set samples VO. The residue is VO when S opens.
 """
 
 import sys
@@ -21,7 +21,10 @@ POINTS = 21
 SWING = (converter.VREFN, converter.VREFP)      # VO of the sweep, d = 0
 EDGE = 0.15                                     # ns, sequencer output edges
 LOGIC_DELAY = 0.6                               # ns after the clock edge
-STOP = 2 * PERIOD - 3.0
+SAMPLE = 5.0                                    # ns, falling edge that samples VIN
+RISE = SAMPLE + HALF                            # ns, the transfer cycle's rising edge
+START = RISE + HALF                             # ns, its falling edge: the ramps start
+STOP = START + HALF - 3.0
 SETS = ("A", "B")
 
 # sequencer levels: (before the second rising edge, after it), with X the transferring set
@@ -39,7 +42,7 @@ STAGE_PORTS = ["LRUN", "LINSW", "LCRST", "LXSEL_A", "LXSEL_B", "LSUM_A", "LSUM_B
 def sequencer_sources(active):
     """PWL levels of the sequencer for one transfer on the given set."""
     other = "B" if active == "A" else "A"
-    switch = PERIOD + LOGIC_DELAY
+    switch = RISE + LOGIC_DELAY
     lines = []
     for name, (before, after) in LEVELS.items():
         node = name.replace("_X", f"_{active}").replace("_Y", f"_{other}")
@@ -69,10 +72,9 @@ def cycle_deck(active, level, trim_code, measures=cycle_measures):
     """One sample of VIN on the active set and one transfer with d = 0."""
     trims = "\n".join(f"vtrim{bit} trim{bit} 0 {{vdd * {trim_code >> bit & 1}}}" for bit in range(4))
     stage = (ngspice.ROOT / "cells/revramp_stage.spice").read_text()
-    clock = (f"pwl(0 {{vdd}} {HALF:.3f}n {{vdd}} {HALF + 0.2:.3f}n 0 {PERIOD:.3f}n 0 {PERIOD + 0.2:.3f}n {{vdd}} "
-             f"{PERIOD + HALF:.3f}n {{vdd}} {PERIOD + HALF + 0.2:.3f}n 0)")
-    start = PERIOD + HALF
-    measures = measures(start, ngspice.corner()[1] / 2)
+    clock = (f"pwl(0 {{vdd}} {SAMPLE:.3f}n {{vdd}} {SAMPLE + 0.2:.3f}n 0 {RISE:.3f}n 0 {RISE + 0.2:.3f}n {{vdd}} "
+             f"{START:.3f}n {{vdd}} {START + 0.2:.3f}n 0)")
+    measures = measures(START, ngspice.corner()[1] / 2)
     return f"""* revramp residue cycle on set {active}, VIN {level:.5f} V, trim code {trim_code}
 {ngspice.header()}{ngspice.netlist()}{stage}
 *---------------------------------------- supply, references, input, clock
@@ -133,7 +135,7 @@ def main():
     slopes, deviations, ends, margins = {}, [], [], []
     for number, active in enumerate(SETS):
         values = [values for values, _ in results[number * POINTS:(number + 1) * POINTS]]
-        start = (PERIOD + HALF) * 1e-9
+        start = START * 1e-9
         for value in values:
             if min(value["q1_end"], value["q2_end"]) < 0.5:
                 raise ngspice.SimulationError(f"set {active}: a cycle timed out before its fine decision")
