@@ -3,24 +3,23 @@ bias start-up from a 1 us and a 100 us supply ramp
 * startup.sp  bias start-up with its real loads
 *-------------------------------------------------------------------------------
 .include ../cells/bias.spice
-.include ../cells/coarse_source.spice
-.include ../cells/fine_source.spice
+.include ../cells/revramp_core.spice
 
 .param tramp=1u
 
 *---------------------------------------- supply ramp from 0 V
 vdd       vdd   0     pwl(0 0 {tramp} {vdd})
 
-*---------------------------------------- bias and its loads, sources idle
+*---------------------------------------- references from the bench
+vcm       vcm   0     0.9
+vant      vant  0     0.85
+
+*---------------------------------------- bias loaded by the core, held in its reset state
 xbias     vdd   0     pre   thr   finm  crs   bias
 vmfin     finm  fin   0
-* stand-ins for the comparator inputs
-xpre      pre   pre   0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xthr      thr   thr   0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcoarse   vdd   0     outc  0     vdd   crs   coarse_source
-xfine     vdd   0     outf  0     vdd   fin   0     0     0     vdd   fine_source
-cout_c    outc  0     1.5p
-cout_f    outf  0     1.5p
+xcore     vdd   0     vcm   vo    vcm   vant  vdd   vdd   vdd   0     0     0     0     vdd
++         pre   thr   crs   fin   s     stb   q1    q2    revramp_core
+cvo       vo    0     1.5p
 
 .control
 * 1 us ramp
@@ -33,6 +32,10 @@ meas tran last_1us when err=0.02 cross=last
 let settle_1us_us = (last_1us - 1u)*1e6
 if settle_1us_us < 0
   let settle_1us_us = 0
+end
+* A bias that never starts reads as the whole run.
+if final_1us < 1u
+  let settle_1us_us = 40
 end
 print settle_1us_us
 
@@ -47,6 +50,9 @@ meas tran last_100us when err=0.02 cross=last
 let settle_100us_us = (last_100us - 100u)*1e6
 if settle_100us_us < 0
   let settle_100us_us = 0
+end
+if final_100us < 1u
+  let settle_100us_us = 40
 end
 print settle_100us_us
 

@@ -25,3 +25,151 @@ With RST_N low from the start of a run, the registers stayed unknown. The
 asynchronous reset is written on the falling edge of RST_N, and a level that is
 already low when Icarus starts gives no edge. Every bench now starts with RST_N
 high and pulses it low for 10 ns, as a power-on reset would.
+
+1.3 Switch drivers opened a window after the level it gated
+-----------------------------------------------------------
+The first driver gated the sequencer's levels with windows that opened 0.05 ns
+before the levels moved, so a set could connect to the comparator for a
+moment while the other was still on it. The sequencer view now gives its
+flip-flops 0.3 ns of clock-to-output delay, as the kit's flip-flops have, and
+the windows start from the clock pin through one buffer, 0.36 ns ahead of any
+level at ss_cold (driver timing run at the three corners).
+
+2. Comparator
+=============
+
+2.1 Mid-rail switches are weak at ss_cold
+-----------------------------------------
+A transmission gate at 0.9 V measured 16 kOhm with W = 10 um at ss_cold
+(0.7 kOhm at tt), so the comparator's reference node settled slowly and the
+input pair's gate charge moved it. The VCM and VANT switches are now 40 um and
+20 um wide and the input reset switch 8 um, with stronger gate drivers.
+
+2.2 An inverter threshold stage starves at ss_cold
+--------------------------------------------------
+With the pfet_01v8 threshold near 1.0 V (1.1 V at ss_cold) an inverter biased
+at its trip point carried 0.3 uA at ss_cold, and an NMOS CMFB pair had no
+headroom. The threshold stage is a pseudo-differential NMOS detector with a
+PMOS mirror, and the CMFB steers part of the preamplifier's tail current.
+
+2.3 Mirror ratios broken by model bins
+--------------------------------------
+A 4 um diode mirrored into 16 um loads falls into other model bins, which gave
+8% ratio error and a 20 to 50 mV common-mode error. Every mirror now uses one
+unit geometry, repeated. The ramp sources met the same fault (6% between
+w = 4 and w = 2 units) and were fixed the same way.
+
+2.4 Offset of 0.9 to 1.7 mV from the detector
+---------------------------------------------
+The detector and mirror offsets, divided by a preamplifier gain near 8, gave
+0.9 to 1.7 mV at VC, and CMFB sinks on each output added 0.7 mV. The CMFB now
+steers the common tail, and the detector cancels its offset while CRST holds
+VC on VCM (a correction pair driven from a 15 fF hold capacitor). The offset
+sigma is 0.48 mV (30 samples at tt). A first version with series coupling
+capacitors lost three quarters of the correction to the detector's Miller
+capacitance. The correction loop needs CRST for 20 ns at ss_cold, so the driver
+holds the reset from 2.5 ns to about 22 ns after the rising edge.
+
+2.5 The coarse ramp charges the tail
+------------------------------------
+About 5 uA of the tail current goes into the tail capacitance on the coarse
+ramp, which saturated the CMFB and dropped the output common mode by 90 mV.
+Short tail devices and 10 uA of CMFB range fixed it.
+
+3. Ramp sources and bias
+========================
+
+3.1 Coarse headroom lost to a short cascode
+-------------------------------------------
+With L = 0.15 um the PMOS cascode let the mirror node drift by 0.14 V, so I1
+fell 7% by 1.4 V at ss_cold (1.0 V of headroom). L = 0.25 um and a mirror
+drain-source voltage set by 5 uA in 40 kOhm give 1.53 V.
+
+3.2 Slow turn-on of the cascode-switched sources
+------------------------------------------------
+The cascode gate falling from VDD dumped its charge into the high-impedance
+cascode bias, which rose 0.4 V, so I1 took over 10 ns to settle. A MIM
+capacitor, precharged while the source is off and shared with the gate at
+turn-on, and 2 pF on the bias node fixed it; the fine source uses the same
+scheme.
+
+3.3 Channel charge kicked the mirror gate line
+----------------------------------------------
+The output mirror devices give up channel charge when their drain leaves the
+rail, which raised I1 by 40 to 80% and I2 up to three times for tens of
+nanoseconds. Dummy units with source and drain on EN (coarse) or ENB (fine)
+take up a matching charge. A plain capacitor to EN worked at tt only.
+
+3.4 Fine cascode switch at ss_cold
+----------------------------------
+The NMOS pass switch of the fine cascode barely conducted, because the cascode
+bias (0.78 V) is close to VDD less a threshold at ss_cold, and I2 stayed 3% low
+for 10 ns. It is now 16 um wide instead of 4 um.
+
+3.5 Output resistance of weak-inversion NMOS
+--------------------------------------------
+Weak-inversion NMOS showed about 15% per volt of output conductance even at
+L = 2 um, and the fine source's L = 0.5 cascode sat near triode at 0.4 V (2 MOhm
+at high codes). The bias NMOS are self-cascoded, the fine mirrors are cascoded
+with matched drain voltages, and the fine cascode is L = 0.9 um. The fine
+source still falls below 10 MOhm at codes 12 and 15 at ff_hot.
+
+3.6 Start-up device outside the model's range
+---------------------------------------------
+A w = 0.42, l = 20 pfet fails the model's parameter check at ss (Pclm below
+zero). Two w = 0.6, l = 20 devices in series replace it.
+
+4. Capacitor sets, sub-ADC and switches
+=======================================
+
+4.1 No switch conducted near VCM at ss_cold
+-------------------------------------------
+At 1.7 V and -40 C both device thresholds with body effect are near 0.85 V, so
+plain transmission gates measured 62 kOhm (summing switch), 162 kOhm (VCM DAC
+switch) and 380 kOhm (C1 to VO at 0.9 V). These switches are bootstrapped NMOS,
+stacked on VREFN (summing and comparator switches), VCM (DZ) or the signal
+(TOV and the input switch). The C_OS switch to VCM is a PMOS with its well on
+VCM.
+
+4.2 Comparator switch charge offset the sample
+----------------------------------------------
+The bootstrapped comparator switch draws its channel charge from X and VC when
+it closes after the sample, which moved VO by -13.5 mV. An equal dummy on X,
+bootstrapped on the opposite phase, returns the charge; the offset is below
+0.4 mV.
+
+4.3 Summing-switch injection and oxide stress
+---------------------------------------------
+The summing switch injected -1 fC (about -2 mV). A half-size bootstrapped
+dummy takes it back. Stacked on VCM, that dummy would have put 2.4 V across its
+oxide while X sits at 0.2 V, so the switch and its dummy both stack on VREFN.
+The oxide of the TOV cascode still sees 1.9 to 2.0 V at ff_hot, which is not
+yet checked against the kit's rating.
+
+4.4 Latch kickback raced the sample
+-----------------------------------
+The sub-ADC's kickback reached VO 3 to 31 ps after STB, while the summing switch
+needs 116 to 176 ps to open. A delay inside the sub-ADC moves the kickback to
+0.7 to 0.9 ns after STB.
+
+4.5 A PMOS on the C1 switch changed the load on VO
+--------------------------------------------------
+A parallel PMOS on TOV added about 10 fF to VO as it turned on, and the
+tracking set's capacitance changed by 17.8 fF over the swing at ff_hot. The
+PMOS was removed and the bootstrapped NMOS widened from 8 to 12 um.
+
+5. Simulation
+=============
+
+5.1 A conversion took 16 minutes of CPU
+---------------------------------------
+The first whole conversion on transistors took 989 s of CPU at tt. ngspice
+lowers the truncation tolerance to 1 for the whole circuit once an XSPICE
+device is present, which doubled the time points, and the default sparse
+solver spent a third of the time in factoring. KLU and `.option xtrtol=7` (the
+analog default) brought it to 434 s, and merging the unit devices of the
+sources and the bias (with m and mult, so that mismatch keeps its statistics)
+and using the smallest kit gates in the driver to about 300 s. A side-by-side
+run showed the codes unchanged: levels 1, 4 and 6 at trim code 7 gave 144, 584
+and 879 with trtol 1, with xtrtol=7 and with reltol 1e-5. reltol 1e-3 moved the
+codes by 8 to 11 LSB and is not used.
