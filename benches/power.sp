@@ -49,6 +49,8 @@ cl8 code8 0 20f
 cl9 code9 0 20f
 clv valid 0 20f
 
+* KLU: the same solution as the default sparse solver, factored faster
+.option klu
 .save v(valid) v(vdd) i(vdd) i(vrefp) i(vcm) i(vrefn)
 .tran 0.5n 1870n
 

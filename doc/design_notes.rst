@@ -173,3 +173,27 @@ and using the smallest kit gates in the driver to about 300 s. A side-by-side
 run showed the codes unchanged: levels 1, 4 and 6 at trim code 7 gave 144, 584
 and 879 with trtol 1, with xtrtol=7 and with reltol 1e-5. reltol 1e-3 moved the
 codes by 8 to 11 LSB and is not used.
+
+5.2 The convert bench ran three waves on eight cores
+----------------------------------------------------
+The four tester conversions ran alone, and the eight levels and the two inputs
+beyond the range made a second wave of ten runs, so a corner took three
+conversion times. The inputs beyond the range now run beside the tester
+conversions, at the end of the trim range that pulls each one furthest into
+the range (code 0 below it, code 15 above it), which is a harder case than the
+trimmed code. The residue cycles and the power bench also use KLU. Residues at
+four points of the sweep moved by less than 0.01 mV against the default solver,
+and each cycle took 40 s of CPU instead of 62 s. A charge tolerance of 1e-13
+cut the conversion time by a third but moved codes by 1 LSB and residues by
+0.1 mV, so it is not used.
+
+5.3 The residue sweep saturated at ss_cold
+------------------------------------------
+At ss_cold the residue stopped at 1.02 V for every input above 0.92 V, which
+gave a gain of 1.33 and a deviation of 130 mV, while the convert bench met its
+row at the same corner. Each residue point started from an operating point
+with the input, summing and C1 switches closed, and an operating point leaves
+their bootstrap capacitors uncharged, so their gates sat near VDD and the input
+switch did not pass the higher inputs. The bench now holds the bootstrapped
+switches open for the first 3 ns and samples VIN at 40 ns. Six points of the
+sweep at ss_cold then gave a gain of 1.9991 and a deviation of 0.05 mV.

@@ -6,7 +6,10 @@
 Every conversion is its own single-threaded ngspice run of the same netlist, so a
 mismatch sample is the same chip in all of them. The trim reads its tester
 record from the first wave of runs; the second wave converts the levels at the
-code that it returns.
+code that it returns. The first wave also converts one input beyond each end of
+the range, each at the end of the trim range that pulls it furthest into the
+range (I2 lowest below it, highest above it), so that the two waves fill the
+cores.
 """
 
 import argparse
@@ -22,16 +25,15 @@ LEVELS = [converter.VREFN + step / 7 * (converter.VREFP - converter.VREFN) for s
 TESTER_LEVELS = (0.65, 1.15)
 TESTER_CODES = (8, 0)
 UNTRIMMED = 8
-BEYOND = {"below": (0.35, 0), "above": (1.45, converter.FULL_SCALE - 1)}
+# side: (level, code it must read, trim code that pulls the level furthest into the range)
+BEYOND = {"below": (0.35, 0, 0), "above": (1.45, converter.FULL_SCALE - 1, 15)}
 CODE_BITS = [f"code{bit}" for bit in range(converter.BITS)]
 
 
-def bench_sources(level, trim_code):
-    """Supply, references, input, clock, reset and trim, each through a real source impedance."""
-    trims = "\n".join(f"vtrim{bit} trim{bit}_src 0 {{vdd * {trim_code >> bit & 1}}}\nrtrim{bit} trim{bit}_src trim{bit} 1k"
-                      for bit in range(4))
+def supply_sources(level):
+    """Supply, references and input, each through a real source impedance."""
     return f"""
-*---------------------------------------- supply and references
+*---------------------------------------- supply, references, input
 vdd    vdd_src   0 {{vdd}}
 rdd    vdd_src   vdd 1
 vrefp  vrefp_src 0 {converter.VREFP}
@@ -40,10 +42,17 @@ vcm    vcm_src   0 {converter.VCM}
 rcm    vcm_src   vcm 50
 vrefn  vrefn_src 0 {converter.VREFN}
 rrefn  vrefn_src vrefn 50
-
-*---------------------------------------- input, clock, reset, trim
 vin    vin_src   0 {level:.6f}
 rin    vin_src   vin 100
+"""
+
+
+def bench_sources(level, trim_code):
+    """Supply, references, input, clock, reset and trim."""
+    trims = "\n".join(f"vtrim{bit} trim{bit}_src 0 {{vdd * {trim_code >> bit & 1}}}\nrtrim{bit} trim{bit}_src trim{bit} 1k"
+                      for bit in range(4))
+    return supply_sources(level) + f"""
+*---------------------------------------- clock, reset, trim
 vclk   clk_src   0 pulse(0 {{vdd}} {FIRST_EDGE}n 0.2n 0.2n {PERIOD / 2 - 0.2:.4f}n {PERIOD:.4f}n)
 rclk   clk_src   clk 50
 vrst   rst_src   0 pwl(0 {{vdd}} 2n {{vdd}} 2.2n 0 12n 0 12.2n {{vdd}})
@@ -103,25 +112,26 @@ def main(argv=None):
         print(f"cpu_s_per_conversion = {cpu:.1f}")
         return 0
 
-    # tester record from the first wave
+    # tester record, and the inputs beyond the range, from the first wave
     points = [(f"tester_{level:.2f}V_code{code}", level, code) for code in TESTER_CODES for level in TESTER_LEVELS]
-    codes, cpu = convert(points, folder)
+    beyond = [(f"beyond_{side}_code{code}", level, code) for side, (level, _, code) in BEYOND.items()]
+    codes, cpu = convert(points + beyond, folder)
+    codes, beyond_codes = codes[:len(points)], codes[len(points):]
     record = [trim.HEADER, " ".join(trim.COLUMNS)] + [f"{level} {code} {result}" for (_, level, code), result in zip(points, codes)]
     (folder / "tester_record.txt").write_text("\n".join(record) + "\n")
     rows = trim.read_record((folder / "tester_record.txt").read_text())
     trim_code, slope, offsets = trim.solve(rows)
     untrimmed = converter.worst_error([(level, result) for (_, level, code), result in zip(points, codes) if code == UNTRIMMED])
 
-    # levels at the trimmed code, and one input beyond each end
+    # levels at the trimmed code
     points = [(f"level{index}", level, trim_code) for index, level in enumerate(LEVELS)]
-    points += [(f"beyond_{side}", level, trim_code) for side, (level, _) in BEYOND.items()]
     results, more = convert(points, folder)
     cpu += more
     pairs = list(zip(LEVELS, results))
     for index, (level, code) in enumerate(pairs):
         print(f"level{index}_v = {level:.4f}")
         print(f"level{index}_code = {code}")
-    for (side, (_, end)), code in zip(BEYOND.items(), results[len(LEVELS):]):
+    for (side, (_, end, _)), code in zip(BEYOND.items(), beyond_codes):
         print(f"beyond_{side}_distance = {abs(code - end)}")
 
     for trim_level, offset in sorted(offsets.items()):

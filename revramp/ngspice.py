@@ -9,10 +9,13 @@ and the project's own cell files stand in.
 """
 
 import concurrent.futures
+import contextlib
+import fcntl
 import math
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +24,7 @@ KIT_CELLS = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEAVES = ["revramp_core", "cap_set", "subadc", "ladder", "bias", "switches", "driver"]
 OPTIONS = "reltol=1e-4"
 # KLU factors the transient matrices about four times faster; .noise needs the default solver.
+# The residue cycles and the power bench use KLU too (residues within 0.01 mV of the default solver).
 TRANSIENT_OPTIONS = ".option klu\n.option xtrtol=7"
 
 # ngspice reports these and still goes on
@@ -79,6 +83,33 @@ def init_folder(folder):
     return str(folder)
 
 
+@contextlib.contextmanager
+def core_slot():
+    """One of as many lock files as the machine has cores, held for one ngspice run.
+
+    The sign-off tool starts the corners and mismatch samples of a bench side by
+    side, and each of them runs its decks in parallel, so the slots keep the
+    machine to one ngspice run a core and its memory within bounds.
+    """
+    slots = ROOT / "build" / "ngspice_slots"
+    slots.mkdir(parents=True, exist_ok=True)
+    while True:
+        for number in range(os.cpu_count() or 1):
+            handle = open(slots / f"slot{number}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(0.5)
+
+
 def run(deck, folder, name, expect=()):
     """Run one deck in folder. Returns (values, cpu seconds); every name in expect must be printed."""
     folder = Path(folder)
@@ -86,7 +117,7 @@ def run(deck, folder, name, expect=()):
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=init_folder(folder), OMP_NUM_THREADS="1")
-    with open(log, "w") as out:
+    with core_slot(), open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=environment)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)

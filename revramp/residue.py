@@ -21,7 +21,8 @@ POINTS = 21
 SWING = (converter.VREFN, converter.VREFP)      # VO of the sweep, d = 0
 EDGE = 0.15                                     # ns, sequencer output edges
 LOGIC_DELAY = 0.6                               # ns after the clock edge
-SAMPLE = 5.0                                    # ns, falling edge that samples VIN
+BOOT = 3.0                                      # ns, bootstrapped switches open at the start
+SAMPLE = 40.0                                   # ns, falling edge that samples VIN
 RISE = SAMPLE + HALF                            # ns, the transfer cycle's rising edge
 START = RISE + HALF                             # ns, its falling edge: the ramps start
 STOP = START + HALF - 3.0
@@ -35,6 +36,9 @@ LEVELS = {
     "LXSEL_Y": (0, 0), "LSUM_Y": (1, 1), "LSMP_Y": (0, 1), "LTOV_Y": (1, 1),
     "LDP_Y": (0, 0), "LDZ_Y": (0, 0), "LDN_Y": (0, 0), "LOS_Y": (0, 0),
 }
+# The bootstrapped switches start open for BOOT, because an operating point
+# leaves their bootstrap capacitors uncharged and they would not conduct.
+OPEN_AT_START = ("LINSW", "LSUM_X", "LSUM_Y", "LTOV_X", "LTOV_Y")
 STAGE_PORTS = ["LRUN", "LINSW", "LCRST", "LXSEL_A", "LXSEL_B", "LSUM_A", "LSUM_B", "LSMP_A", "LSMP_B",
                "LTOV_A", "LDP_A", "LDZ_A", "LDN_A", "LTOV_B", "LDP_B", "LDZ_B", "LDN_B", "LOS_A", "LOS_B"]
 
@@ -47,13 +51,15 @@ def sequencer_sources(active):
     for name, (before, after) in LEVELS.items():
         node = name.replace("_X", f"_{active}").replace("_Y", f"_{other}")
         first, second = (f"{{vdd * {level}}}" for level in (before, after))
-        lines.append(f"v{node.lower()} {node.lower()} 0 pwl(0 {first} {switch:.3f}n {first} {switch + EDGE:.3f}n {second})")
+        opening = f"0 0 {BOOT:.3f}n 0 {BOOT + EDGE:.3f}n" if name in OPEN_AT_START else "0"
+        lines.append(f"v{node.lower()} {node.lower()} 0 pwl({opening} {first} {switch:.3f}n {first} {switch + EDGE:.3f}n {second})")
     return "\n".join(lines)
 
 
 def cycle_measures(start, half_vdd):
     """Residue, ramp ends and handover margin of the transfer that starts at start (ns)."""
-    return f""".save v(xstage.vo) v(xstage.vc) v(vcm) v(xstage.s) v(xstage.xcore.e1) v(q1) v(q2)
+    return f""".option klu
+.save v(xstage.vo) v(xstage.vc) v(vcm) v(xstage.s) v(xstage.xcore.e1) v(q1) v(q2)
 .tran 0.5n {STOP:.3f}n
 .control
 run
@@ -76,18 +82,8 @@ def cycle_deck(active, level, trim_code, measures=cycle_measures):
              f"{START:.3f}n {{vdd}} {START + 0.2:.3f}n 0)")
     measures = measures(START, ngspice.corner()[1] / 2)
     return f"""* revramp residue cycle on set {active}, VIN {level:.5f} V, trim code {trim_code}
-{ngspice.header()}{ngspice.netlist()}{stage}
-*---------------------------------------- supply, references, input, clock
-vdd    vdd_src   0 {{vdd}}
-rdd    vdd_src   vdd 1
-vrefp  vrefp_src 0 {converter.VREFP}
-rrefp  vrefp_src vrefp 50
-vcm    vcm_src   0 {converter.VCM}
-rcm    vcm_src   vcm 50
-vrefn  vrefn_src 0 {converter.VREFN}
-rrefn  vrefn_src vrefn 50
-vin    vin_src   0 {level:.6f}
-rin    vin_src   vin 100
+{ngspice.header()}{ngspice.netlist()}{stage}{convert.supply_sources(level)}
+*---------------------------------------- clock and trim
 vclk   clk_src   0 {clock}
 rclk   clk_src   clk 50
 {trims}
