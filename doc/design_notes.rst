@@ -197,3 +197,12 @@ their bootstrap capacitors uncharged, so their gates sat near VDD and the input
 switch did not pass the higher inputs. The bench now holds the bootstrapped
 switches open for the first 3 ns and samples VIN at 40 ns. Six points of the
 sweep at ss_cold then gave a gain of 1.9991 and a deviation of 0.05 mV.
+
+5.4 Conversions that never ended
+--------------------------------
+In the first whole sign-off run, three of the first eight conversions stopped
+after 4 s of CPU and slept. Both threads of the Icarus bridge of d_cosim were
+waiting on their condition variables, so a wake-up had been lost between them
+while eight runs started at once. A run that gets no CPU time for 60 s is now
+stopped and started again, at most twice, and the bench prints a note when it
+does. The codes do not depend on it, because every run of a deck is the same.

@@ -27,6 +27,12 @@ OPTIONS = "reltol=1e-4"
 # The residue cycles and the power bench use KLU too (residues within 0.01 mV of the default solver).
 TRANSIENT_OPTIONS = ".option klu\n.option xtrtol=7"
 
+# The Icarus bridge of d_cosim can lose a wake-up between its two threads, and
+# the run then sleeps for ever with both threads waiting. A run that gets no CPU
+# time for STALL seconds is stopped and started again, at most RESTARTS times.
+STALL = 60
+RESTARTS = 2
+
 # ngspice reports these and still goes on
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|"
                    r"unknown subckt|could not find a valid modelname|no such vector|"
@@ -110,6 +116,33 @@ def core_slot():
         time.sleep(0.5)
 
 
+def cpu_ticks(pid):
+    """User and system clock ticks of a running process, all its threads included."""
+    with open(f"/proc/{pid}/stat") as stat:
+        fields = stat.read().rsplit(")", 1)[1].split()
+    return int(fields[11]) + int(fields[12])
+
+
+def wait_running(process):
+    """Wait for a run; returns (status, usage), or None if it stalled and was stopped."""
+    ticks, still = cpu_ticks(process.pid), 0.0
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            return status, usage
+        time.sleep(1.0)
+        try:
+            now = cpu_ticks(process.pid)
+        except OSError:
+            continue
+        still = still + 1.0 if now == ticks else 0.0
+        ticks = now
+        if still >= STALL:
+            process.kill()
+            os.wait4(process.pid, 0)
+            return None
+
+
 def run(deck, folder, name, expect=()):
     """Run one deck in folder. Returns (values, cpu seconds); every name in expect must be printed."""
     folder = Path(folder)
@@ -117,12 +150,19 @@ def run(deck, folder, name, expect=()):
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=init_folder(folder), OMP_NUM_THREADS="1")
-    with core_slot(), open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=environment)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {process.returncode}; see {log}")
+    for attempt in range(RESTARTS + 1):
+        with core_slot(), open(log, "w") as out:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=environment)
+            finished = wait_running(process)
+        if finished:
+            break
+        if attempt < RESTARTS:
+            print(f"note: {name} got no CPU time for {STALL} s and was started again ({attempt + 1} of {RESTARTS})", flush=True)
+    else:
+        raise SimulationError(f"{name}: ngspice stalled {RESTARTS + 1} times; see {log}")
+    status, usage = finished
+    if (code := os.waitstatus_to_exitcode(status)) != 0:
+        raise SimulationError(f"{name}: ngspice exited with {code}; see {log}")
     return values(log.read_text(errors="replace"), expect, f"{name}: see {log}"), usage.ru_utime + usage.ru_stime
 
 

@@ -46,3 +46,28 @@ def test_aborted_run_fails():
 def test_missing_figure_fails():
     with pytest.raises(ngspice.SimulationError, match="no value for t_i"):
         ngspice.values(log("log_conversion.txt"), ["t_i"])
+
+
+#---------------------------------------- stalled runs
+def stand_in(tmp_path, monkeypatch, script):
+    """An 'ngspice' on PATH that runs the given shell script."""
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(f"#!/bin/sh\n{script}\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{ngspice.os.environ['PATH']}")
+    monkeypatch.setattr(ngspice, "STALL", 2)
+
+
+def test_stalled_run_is_restarted_then_fails(tmp_path, monkeypatch, capsys):
+    stand_in(tmp_path, monkeypatch, f"echo start >> {tmp_path}/starts\nsleep 30")
+    with pytest.raises(ngspice.SimulationError, match="stalled 3 times"):
+        ngspice.run("* deck\n.end\n", tmp_path / "run", "stuck")
+    assert (tmp_path / "starts").read_text().count("start") == 3
+    assert capsys.readouterr().out.count("started again") == 2
+
+
+def test_busy_run_is_not_stopped(tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "end=$(($(date +%s) + 4)); while [ $(date +%s) -lt $end ]; do :; done\necho 'answer = 42'")
+    found, _ = ngspice.run("* deck\n.end\n", tmp_path / "run", "busy", ["answer"])
+    assert found["answer"] == 42
