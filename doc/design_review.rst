@@ -75,14 +75,15 @@ The findings and their state are listed in the following table.
        never ended) or -1 (fine never ended); the preset waits for the
        driver's window; CODE cannot leave 0 to 1023.
      - convert: 1.40 V reads 1023; 0.35 V reads 0 and 1.45 V reads 1023
-       (beyond_below_distance and beyond_above_distance, held to 0 by goals).
+       (rows beyond_below and beyond_above of the project's own
+       configuration, at most 0 codes at every corner and sample).
    * - R6
      - The noise allowance assumed a feedback factor of 0.44 and left out the
        flicker noise common to all cycles; the estimate reached 264 to 267 uV.
      - medium
      - The noise bench takes the feedback factor from a transient of the
        sized stage and counts the folded flicker term with weight one.
-     - noise: feedback factor 0.427, comparator 163.6 uV at VC, input 249.5 uV
+     - noise: feedback factor 0.427, comparator 163.6 uV at VC, input 249.6 uV
        at tt; 297.1 uV at ff_hot is over the limit and listed in
        signoff/pending.
    * - R7
@@ -91,15 +92,16 @@ The findings and their state are listed in the following table.
      - medium
      - Quantization budgeted at 0.75 LSB and a 0.5 mV target for the residue
        deviation.
-     - residue deviation_mv 0.110 mV; convert code_error_lsb 2.29 LSB at tt.
+     - residue deviation_mv 0.060 mV; convert code_error_lsb 2.29 LSB at tt.
    * - R8
      - About 300 MOSFETs at reltol 1e-4 cost 2 to 3 minutes a conversion, and
        the whole sign-off would not fit its time.
      - medium
      - Each conversion is its own single-threaded ngspice run, run in
        parallel; residue points are single cycles; KLU and xtrtol=7.
-     - convert cpu_s_per_conversion 312 s at tt (about 670 transistors with
-       the switch drivers); CI wall time in the closing note of the landing.
+     - convert cpu_s_per_conversion 205 s at tt in the whole sign-off run
+       (about 670 transistors with the switch drivers); that run took 58
+       minutes on 8 cores.
    * - S1
      - Residue, noise and model figures that the specification asks of the
        extracted stage are judged on the schematic; a layout that lengthens

@@ -49,10 +49,32 @@ The macro has the ports in the following table.
 
 The table below gives every row of the specification with its figure at each
 corner. All figures are schematic (no part is drawn yet) and come from the
-whole CI run named under the table. Corners are tt (1.8 V, 27 C), ss_cold
+whole `signoff run signoff/revramp.toml` of the CI run of 2026-12-20 on a
+clean clone. Corners are tt (1.8 V, 27 C), ss_cold
 (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| Code error after trim, typical (LSB) | at most 3 | 2.286 | | | convert | met |
+| Code error after trim, every corner (LSB) | at most 4 | 2.286 | 1.286 | 2.286 | convert | met |
+| Code error before trim (LSB) | printed | 3 | 1 | 11 | convert | |
+| Trim code | printed | 7 | 8 | 4 | convert | |
+| Code error with mismatch, 3 samples (LSB) | at most 3 | 2.286, 3.286, 2.286 | | | convert | missed in one sample |
+| Inputs beyond the range, distance from code 0 and 1023 | at most 0 | 0, 0 | 0, 0 | 0, 0 | convert | met |
+| Residue deviation (mV) | at most 1.0 | 0.060 | 0.073 | 0.096 | residue | met |
+| Fine ramp margin (%) | at least 20 | 62.9 | 51.0 | 67.7 | residue | met |
+| Coarse headroom (V) | at least 1.4 | 1.592 | 1.533 | 1.644 | sources | met |
+| Input-referred noise, estimate (uV rms) | at most 250 | 249.6 | 213.2 | 297.1 | noise | missed at ff_hot |
+| Power (mW) | at most 0.8 | 0.2645 | | | power | met |
+| CMFB phase margin (deg) | at least 45 | 52.9 | 53.5 | 54.1 | cmfb | met |
+| Bias start-up (us) | at most 10 | 0.70 | 0.79 | 0.52 | startup | met |
+| SNDR, SFDR, model agreement | 50 dB, 60 dB, 2 LSB | | | | model | not built |
+| Logic bench, reset test, flow | | | | | logic, flow | not built |
+
+The stretch rows are missed: the noise estimate is above 150 uV rms at every
+corner, and SNDR waits for the model. A conversion on transistors takes about
+205 s of CPU on one core (cpu_s_per_conversion of convert at tt), and the
+whole sign-off run took 58 minutes on 8 cores.
 
 ## 4. Production trim
 
