@@ -99,9 +99,9 @@ The findings and their state are listed in the following table.
      - medium
      - Each conversion is its own single-threaded ngspice run, run in
        parallel; residue points are single cycles; KLU and xtrtol=7.
-     - convert cpu_s_per_conversion 205 s at tt in the whole sign-off run
-       (about 670 transistors with the switch drivers); that run took 58
-       minutes on 8 cores.
+     - convert cpu_s_per_conversion 220 s at tt in the CI run of
+       2026-12-20 (about 670 transistors with the switch drivers); that run
+       took 61 minutes on 8 cores, against an aim of 30.
    * - S1
      - Residue, noise and model figures that the specification asks of the
        extracted stage are judged on the schematic; a layout that lengthens

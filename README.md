@@ -73,8 +73,8 @@ clean clone. Corners are tt (1.8 V, 27 C), ss_cold
 
 The stretch rows are missed: the noise estimate is above 150 uV rms at every
 corner, and SNDR waits for the model. A conversion on transistors takes about
-205 s of CPU on one core (cpu_s_per_conversion of convert at tt), and the
-whole sign-off run took 58 minutes on 8 cores.
+220 s of CPU on one core (cpu_s_per_conversion of convert at tt), and the
+whole CI run took 61 minutes on 8 cores.
 
 ## 4. Production trim
 
