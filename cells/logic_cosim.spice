@@ -33,7 +33,7 @@ aout [dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dosb dosa
 +  LSMP_B LSMP_A LSUM_B LSUM_A LXSEL_B LXSEL_A LCRST LINSW LRUN] logic_out
 
 .model logic_in  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
-.model sequencer d_cosim (simulation="ivlng" sim_args=["$ROOT/build/rtl/revramp_cosim.vvp"] delay=0.3n)
+.model sequencer d_cosim (simulation="ivlng" sim_args=["revramp_cosim.vvp"] delay=0.3n)
 .model logic_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.15n t_fall=0.15n)
 
 .ends revramp_logic

@@ -206,3 +206,10 @@ waiting on their condition variables, so a wake-up had been lost between them
 while eight runs started at once. A run that gets no CPU time for 60 s is now
 stopped and started again, at most twice, and the bench prints a note when it
 does. The codes do not depend on it, because every run of a deck is the same.
+
+5.5 The sequencer was not found in a folder with capitals
+---------------------------------------------------------
+In a clone under a folder with capital letters every conversion failed with
+"Unable to open input file", because ngspice lowered the case of the path to
+the sequencer view in the d_cosim model line. Each run now gets a copy of the
+view beside its deck, and the model names it without a folder.

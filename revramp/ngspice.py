@@ -14,6 +14,7 @@ import fcntl
 import math
 import os
 import re
+import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -78,7 +79,7 @@ def top(logic="cosim"):
         raise SimulationError(f"{view} is missing; run make first")
     text = "".join(path.read_text() for path in (view, ROOT / "cells/revramp_stage.spice"))
     text += (ROOT / "cells/revramp.spice").read_text().replace(".include revramp_stage.spice", "")
-    return text.replace("$ROOT", str(ROOT))
+    return text
 
 
 def init_folder(folder):
@@ -149,6 +150,11 @@ def run(deck, folder, name, expect=()):
     folder.mkdir(parents=True, exist_ok=True)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
+    # ngspice lowers the case of the sequencer's path in its model line, so the
+    # sequencer view is copied beside the deck and named without a folder
+    view = ROOT / "build/rtl/revramp_cosim.vvp"
+    if view.exists():
+        shutil.copyfile(view, folder / view.name)
     environment = dict(os.environ, SPICE_USERINIT_DIR=init_folder(folder), OMP_NUM_THREADS="1")
     for attempt in range(RESTARTS + 1):
         with core_slot(), open(log, "w") as out:
