@@ -28,7 +28,7 @@ xholdp  HOLD   CRSTB  DET    VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.44  
 xhold   HOLD   VSS                   sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6                        $ 15 fF, small so HOLD slews fast
 xcorp   INP    HOLD   CTAIL  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42  $ long L, low gm
 xcorn   INN    VCM    CTAIL  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42  $ matches xcorp
-xctail  CTAIL  VCMO   VSS    VSS sky130_fd_pr__nfet_01v8 w=4.4  l=0.45 ad=1.28  as=1.28  pd=9.38  ps=9.38  $ 2.7 uA, about 7 mV of range at VC
+xctail  CTAIL  VCMO   VSS    VSS sky130_fd_pr__nfet_01v8 w=4.4  l=0.45 ad=1.28  as=1.28  pd=9.38  ps=9.38 m=4 mult=4  $ 11 uA, about 7 mV of range at VC
 
 *---------------------------------------- output buffer
 xinv2n  DETB   DET    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, keeps DET light

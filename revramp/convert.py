@@ -76,7 +76,7 @@ clv valid 0 20f
 {extra}
 .save v(valid) {" ".join(f"v({bit})" for bit in CODE_BITS)}
 {options}
-.tran 0.5n {STOP:.3f}n
+.tran 0.5n {STOP:.3f}n 0 2n
 .meas tran valid_rise when v(valid)={{vdd/2}} rise=1
 {reads}
 .meas tran vdd_level find v(vdd) at=1n

@@ -5,8 +5,10 @@
 
 Each point is a short run of the stage alone. The bench stands in for the
 sequencer with levels through the same kit gates: set X starts on VIN and
-samples it at a falling edge, then transfers once with d held at 0 while the
-other set samples VO. The residue is VO when S opens.
+samples it at a falling edge, then transfers once with its DAC held at one
+level while the other set samples VO. The residue is VO when S opens. The
+d = 0 segment is swept across the whole swing, and a few points on the d = -1
+and d = +1 segments give the DAC steps against it.
 """
 
 import sys
@@ -17,8 +19,10 @@ from . import convert, converter, ngspice, trim
 
 PERIOD = 1e9 / 6e6
 HALF = PERIOD / 2
-POINTS = 21
-SWING = (converter.VREFN, converter.VREFP)      # VO of the sweep, d = 0
+POINTS = 11                                     # d = 0, across the swing
+SIDE_POINTS = 3                                 # d = -1 and d = +1
+SWING = (converter.VREFN, converter.VREFP)      # VO of each segment
+DAC = {-1: converter.VREFN, 0: converter.VCM, 1: converter.VREFP}
 EDGE = 0.15                                     # ns, sequencer output edges
 LOGIC_DELAY = 0.6                               # ns after the clock edge
 BOOT = 3.0                                      # ns, bootstrapped switches open at the start
@@ -43,12 +47,20 @@ STAGE_PORTS = ["LRUN", "LINSW", "LCRST", "LXSEL_A", "LXSEL_B", "LSUM_A", "LSUM_B
                "LTOV_A", "LDP_A", "LDZ_A", "LDN_A", "LTOV_B", "LDP_B", "LDZ_B", "LDN_B", "LOS_A", "LOS_B"]
 
 
-def sequencer_sources(active):
+def segment_levels(segment):
+    """The sequencer levels with the DAC of set X on the level of d = segment."""
+    levels = dict(LEVELS)
+    levels["LDZ_X"] = (0, 0)
+    levels[{-1: "LDN_X", 0: "LDZ_X", 1: "LDP_X"}[segment]] = (0, 1)
+    return levels
+
+
+def sequencer_sources(active, segment=0):
     """PWL levels of the sequencer for one transfer on the given set."""
     other = "B" if active == "A" else "A"
     switch = RISE + LOGIC_DELAY
     lines = []
-    for name, (before, after) in LEVELS.items():
+    for name, (before, after) in segment_levels(segment).items():
         node = name.replace("_X", f"_{active}").replace("_Y", f"_{other}")
         first, second = (f"{{vdd * {level}}}" for level in (before, after))
         opening = f"0 0 {BOOT:.3f}n 0 {BOOT + EDGE:.3f}n" if name in OPEN_AT_START else "0"
@@ -60,7 +72,7 @@ def cycle_measures(start, half_vdd):
     """Residue, ramp ends and handover margin of the transfer that starts at start (ns)."""
     return f""".option klu
 .save v(xstage.vo) v(xstage.vc) v(vcm) v(xstage.s) v(xstage.xcore.e1) v(q1) v(q2)
-.tran 0.5n {STOP:.3f}n
+.tran 0.5n {STOP:.3f}n 0 2n
 .control
 run
 meas tran coarse_end when v(xstage.xcore.e1)={half_vdd} fall=1 td={start:.3f}n
@@ -74,14 +86,14 @@ meas tran q2_end find v(q2) at={STOP - 1:.3f}n
 """
 
 
-def cycle_deck(active, level, trim_code, measures=cycle_measures):
-    """One sample of VIN on the active set and one transfer with d = 0."""
+def cycle_deck(active, level, trim_code, measures=cycle_measures, segment=0):
+    """One sample of VIN on the active set and one transfer with d = segment."""
     trims = "\n".join(f"vtrim{bit} trim{bit} 0 {{vdd * {trim_code >> bit & 1}}}" for bit in range(4))
     stage = (ngspice.ROOT / "cells/revramp_stage.spice").read_text()
     clock = (f"pwl(0 {{vdd}} {SAMPLE:.3f}n {{vdd}} {SAMPLE + 0.2:.3f}n 0 {RISE:.3f}n 0 {RISE + 0.2:.3f}n {{vdd}} "
              f"{START:.3f}n {{vdd}} {START + 0.2:.3f}n 0)")
     measures = measures(START, ngspice.corner()[1] / 2)
-    return f"""* revramp residue cycle on set {active}, VIN {level:.5f} V, trim code {trim_code}
+    return f"""* revramp residue cycle on set {active}, VIN {level:.5f} V, d = {segment}, trim code {trim_code}
 {ngspice.header()}{ngspice.netlist()}{stage}{convert.supply_sources(level)}
 *---------------------------------------- clock and trim
 vclk   clk_src   0 {clock}
@@ -89,7 +101,7 @@ rclk   clk_src   clk 50
 {trims}
 
 *---------------------------------------- sequencer levels
-{sequencer_sources(active)}
+{sequencer_sources(active, segment)}
 
 *---------------------------------------- stage, loaded as the sequencer loads it
 xstage vdd 0 vin vrefp vcm vrefn clk trim0 trim1 trim2 trim3
@@ -105,9 +117,28 @@ xlq2 q2 0 0 vdd vdd lq2 sky130_fd_sc_hd__buf_1
 
 
 def fit(levels, residues):
-    """Slope, and the largest deviation from the best-fit line, of VO against VIN."""
+    """Slope, intercept, and the largest deviation from the best-fit line, of VO against VIN."""
     slope, intercept = numpy.polyfit(levels, residues, 1)
-    return slope, numpy.max(numpy.abs(numpy.asarray(residues) - (slope * numpy.asarray(levels) + intercept)))
+    deviation = numpy.max(numpy.abs(numpy.asarray(residues) - (slope * numpy.asarray(levels) + intercept)))
+    return slope, intercept, deviation
+
+
+def step_errors(lines):
+    """Error of each DAC step against its reference difference, in volts, from {segment: (slope, intercept)}.
+
+    The step is the distance between neighbouring segment lines at VIN = VCM.
+    """
+    at = {segment: slope * converter.VCM + intercept for segment, (slope, intercept) in lines.items()}
+    return {segment: (at[segment - 1] - at[segment]) - (DAC[segment] - DAC[segment - 1]) for segment in (0, 1)}
+
+
+def sweep_points():
+    """(segment, VIN) of every cycle of one set."""
+    points = []
+    for segment, count in ((0, POINTS), (-1, SIDE_POINTS), (1, SIDE_POINTS)):
+        outputs = numpy.linspace(*SWING, count)
+        points += [(segment, (output + DAC[segment]) / 2) for output in outputs]
+    return points
 
 
 def main():
@@ -119,35 +150,42 @@ def main():
     rows = [(level, code, result) for (_, level, code), result in zip(points, codes)]
     trim_code, _, _ = trim.solve(rows)
 
-    # one transfer a point; VIN gives VO = 2 VIN - VCM across the swing
-    outputs = numpy.linspace(*SWING, POINTS)
-    levels = (outputs + converter.VCM) / 2
-    jobs = [(cycle_deck(active, level, trim_code), folder, f"set{active}_{index:02d}",
+    # one transfer a point; VO = 2 VIN - VDAC across the swing on each segment
+    sweep = sweep_points()
+    jobs = [(cycle_deck(active, level, trim_code, segment=segment), folder, f"set{active}_d{segment:+d}_{index:02d}",
              ["coarse_end", "fine_end", "residue", "handover", "q1_end", "q2_end"])
-            for active in SETS for index, level in enumerate(levels)]
+            for active in SETS for index, (segment, level) in enumerate(sweep)]
     results = ngspice.run_many(jobs)
     cycle_cpu = [seconds for _, seconds in results]
 
-    slopes, deviations, ends, margins = {}, [], [], []
+    slopes, deviations, steps, ends, margins = {}, [], [], [], []
     for number, active in enumerate(SETS):
-        values = [values for values, _ in results[number * POINTS:(number + 1) * POINTS]]
+        values = [values for values, _ in results[number * len(sweep):(number + 1) * len(sweep)]]
         start = START * 1e-9
         for value in values:
             if min(value["q1_end"], value["q2_end"]) < 0.5:
                 raise ngspice.SimulationError(f"set {active}: a cycle timed out before its fine decision")
-        slope, deviation = fit(levels, [value["residue"] for value in values])
-        slopes[active] = slope
-        deviations.append(deviation)
+        lines = {}
+        for segment in DAC:
+            chosen = [(level, value["residue"]) for (at, level), value in zip(sweep, values) if at == segment]
+            slope, intercept, deviation = fit(*zip(*chosen))
+            lines[segment] = (slope, intercept)
+            deviations.append(deviation)
+            print(f"deviation_{active.lower()}_d{segment:+d}_mv = {deviation * 1e3:.4f}")
+        slopes[active] = lines[0][0]
+        for segment, error in step_errors(lines).items():
+            steps.append(error)
+            print(f"step_error_{active.lower()}_{'upper' if segment else 'lower'}_mv = {error * 1e3:.3f}")
         ends += [(value["fine_end"] - start) * 1e9 for value in values]
         margins += [value["handover"] * 1e3 for value in values]
-        print(f"gain_{active.lower()} = {slope:.5f}")
-        print(f"deviation_{active.lower()}_mv = {deviation * 1e3:.4f}")
+        print(f"gain_{active.lower()} = {slopes[active]:.5f}")
 
     print(f"trim_code = {trim_code}")
     print(f"fine_end_ns = {max(ends):.2f}")
     print(f"fine_margin_pct = {100 * (HALF - max(ends)) / HALF:.2f}")
     print(f"handover_margin_mv = {min(margins):.2f}")
     print(f"deviation_mv = {max(deviations) * 1e3:.4f}")
+    print(f"dac_step_error_mv = {max(steps, key=abs) * 1e3:.3f}")
     gap = abs(slopes["A"] - slopes["B"]) * (SWING[1] - converter.VCM) / 2 / converter.LSB
     print(f"gain_difference_lsb = {gap:.3f}")
     print(f"cpu_s_per_conversion = {sum(cpu) / len(cpu):.1f}")
