@@ -12,7 +12,7 @@ TRIM     ?= 8
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl logic test signoff check convert clean
+.PHONY: all rtl logic test signoff check convert crossings trim-room offset clean
 
 all: rtl logic
 
@@ -50,6 +50,25 @@ check: test signoff
 #---------------------------------------- one conversion at tt
 convert: rtl
 	$(PYTHON) -m revramp.convert --level $(LEVEL) --trim $(TRIM)
+
+#---------------------------------------- studies outside CI
+# Each prints its figures; the results are recorded in doc/design_notes.rst.
+STUDY_CORNERS ?= ss_cold ff_hot
+
+crossings: all
+	for bench in sources cmfb startup noise; do \
+	  signoff sim benches/crossings.toml $$bench --out build/crossings/$$bench || exit 1; \
+	done
+
+trim-room: all
+	for corner in $(STUDY_CORNERS); do \
+	  signoff sim benches/studies.toml trim_at_room --corner $$corner --out build/studies/trim_at_room_$$corner || exit 1; \
+	done
+
+offset: all
+	for corner in $(STUDY_CORNERS); do for sign in high low; do \
+	  signoff sim benches/studies.toml offset_$$sign --corner $$corner --out build/studies/offset_$${sign}_$$corner || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

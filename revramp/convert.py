@@ -61,13 +61,30 @@ rrst   rst_src   rst_n 1k
 """
 
 
-def conversion_deck(level, trim_code, extra="", options=ngspice.TRANSIENT_OPTIONS):
-    """One conversion from reset; prints the code bits at the first VALID."""
+def offset_stage(text, offset):
+    """The macro with a DC source of offset volts in series with the comparator input.
+
+    The source lies outside the comparator's input reset, so its own offset
+    cancellation does not see it, as with an offset that it cannot null.
+    """
+    core = "xcore VDD VSS vc vo "
+    if text.count(core) != 1:
+        raise ngspice.SimulationError("the stage's comparator instance was not found")
+    return text.replace(core, "voffset vc_offset vc dc " + f"{offset:.6f}\n" + core.replace(" vc ", " vc_offset "))
+
+
+def conversion_deck(level, trim_code, extra="", options=ngspice.TRANSIENT_OPTIONS, offset=0.0, temperature=None):
+    """One conversion from reset; prints the code bits at the first VALID.
+
+    offset (V) adds a comparator input offset, and temperature (C) overrides
+    the corner's, for the studies outside the sign-off run.
+    """
     pins = " ".join(CODE_BITS)
     loads = "\n".join(f"cl{bit} code{bit} 0 20f" for bit in range(converter.BITS))
     reads = "\n".join(f".meas tran {bit} find v({bit}) at={VALID_EDGE + 12:.3f}n" for bit in CODE_BITS)
     return f"""* revramp conversion of {level:.4f} V at trim code {trim_code}
-{ngspice.header()}{ngspice.netlist()}{ngspice.top()}
+{ngspice.header()}{"" if temperature is None else f".temp {temperature}"}
+{ngspice.netlist()}{offset_stage(ngspice.top(), offset) if offset else ngspice.top()}
 {bench_sources(level, trim_code)}
 *---------------------------------------- macro
 xadc vdd 0 vin vrefp vcm vrefn clk rst_n trim0 trim1 trim2 trim3 {pins} valid revramp
@@ -92,9 +109,9 @@ def code_of(values):
     return sum((values[bit] > half) << index for index, bit in enumerate(CODE_BITS))
 
 
-def convert(points, folder):
+def convert(points, folder, **deck):
     """Codes and CPU seconds for (label, level, trim code) points, run in parallel."""
-    jobs = [(conversion_deck(level, code), folder, label, ["valid_rise", "vdd_level", *CODE_BITS]) for label, level, code in points]
+    jobs = [(conversion_deck(level, code, **deck), folder, label, ["valid_rise", "vdd_level", *CODE_BITS]) for label, level, code in points]
     results = ngspice.run_many(jobs)
     return [code_of(values) for values, _ in results], [cpu for _, cpu in results]
 
@@ -103,11 +120,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m revramp.convert")
     parser.add_argument("--level", type=float, help="convert this one DC level at the given trim code and print the code")
     parser.add_argument("--trim", type=int, default=UNTRIMMED)
+    parser.add_argument("--offset-mv", type=float, default=0.0, help="comparator input offset added in series, for studies")
+    parser.add_argument("--tester-temp", type=float, help="take the tester conversions at this temperature (C), for studies")
     args = parser.parse_args(argv)
+    offset = args.offset_mv * 1e-3
     folder = ngspice.work_folder("convert")
 
     if args.level is not None:
-        (code,), (cpu,) = convert([("level", args.level, args.trim)], folder)
+        (code,), (cpu,) = convert([("level", args.level, args.trim)], folder, offset=offset)
         print(f"code = {code}")
         print(f"cpu_s_per_conversion = {cpu:.1f}")
         return 0
@@ -115,8 +135,13 @@ def main(argv=None):
     # tester record, and the inputs beyond the range, from the first wave
     points = [(f"tester_{level:.2f}V_code{code}", level, code) for code in TESTER_CODES for level in TESTER_LEVELS]
     beyond = [(f"beyond_{side}_code{code}", level, code) for side, (level, _, code) in BEYOND.items()]
-    codes, cpu = convert(points + beyond, folder)
-    codes, beyond_codes = codes[:len(points)], codes[len(points):]
+    if args.tester_temp is None:
+        codes, cpu = convert(points + beyond, folder, offset=offset)
+        codes, beyond_codes = codes[:len(points)], codes[len(points):]
+    else:
+        codes, cpu = convert(points, folder, offset=offset, temperature=args.tester_temp)
+        beyond_codes, more = convert(beyond, folder, offset=offset)
+        cpu += more
     record = [trim.HEADER, " ".join(trim.COLUMNS)] + [f"{level} {code} {result}" for (_, level, code), result in zip(points, codes)]
     (folder / "tester_record.txt").write_text("\n".join(record) + "\n")
     rows = trim.read_record((folder / "tester_record.txt").read_text())
@@ -125,7 +150,7 @@ def main(argv=None):
 
     # levels at the trimmed code
     points = [(f"level{index}", level, trim_code) for index, level in enumerate(LEVELS)]
-    results, more = convert(points, folder)
+    results, more = convert(points, folder, offset=offset)
     cpu += more
     pairs = list(zip(LEVELS, results))
     for index, (level, code) in enumerate(pairs):
@@ -134,8 +159,8 @@ def main(argv=None):
     for (side, (_, end, _)), code in zip(BEYOND.items(), beyond_codes):
         print(f"beyond_{side}_distance = {abs(code - end)}")
 
-    for trim_level, offset in sorted(offsets.items()):
-        print(f"offset_code{trim_level}_lsb = {offset:.3f}")
+    for trim_level, value in sorted(offsets.items()):
+        print(f"offset_code{trim_level}_lsb = {value:.3f}")
     print(f"offset_per_code_lsb = {slope:.3f}")
     print(f"trim_code = {trim_code}")
     print(f"code_error_untrimmed_lsb = {abs(untrimmed):.3f}")
