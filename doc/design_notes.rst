@@ -76,6 +76,21 @@ About 5 uA of the tail current goes into the tail capacitance on the coarse
 ramp, which saturated the CMFB and dropped the output common mode by 90 mV.
 Short tail devices and 10 uA of CMFB range fixed it.
 
+2.6 Comparator noise above its limit at ff_hot
+----------------------------------------------
+The first preamplifier ran 15 uA a side and gave 297.1 uV at ff_hot and
+249.6 uV at tt against 250 uV, with the input pair 74% of the comparator's
+noise power. Every device of the preamplifier and its CMFB is now four units
+in parallel (60 uA a side) and the sense resistors a quarter, so gain, pole and
+loop stay where they were and the white density falls by half. The pair's gate
+capacitance lowered the feedback factor from 0.42 to 0.34 at L = 0.4 um, which
+gave back a third of the gain in noise, so the pair is now L = 0.18 um (0.37).
+A cascode on the pair, with its gate from a diode at 2.5 uA, gave 222 uV at
+ff_hot but no better feedback factor and a longer t_i, and was not kept. The
+noise bench gives 192.6, 175.7 and 231.4 uV at tt, ss_cold and ff_hot
+(signoff sim of noise at each corner, schematic), which misses the design
+target of 212 uV at ff_hot.
+
 3. Ramp sources and bias
 ========================
 
@@ -157,6 +172,14 @@ needs 116 to 176 ps to open. A delay inside the sub-ADC moves the kickback to
 A parallel PMOS on TOV added about 10 fF to VO as it turned on, and the
 tracking set's capacitance changed by 17.8 fF over the swing at ff_hot. The
 PMOS was removed and the bootstrapped NMOS widened from 8 to 12 um.
+
+4.6 Ladder current shortened the DAC span
+-----------------------------------------
+The threshold ladder drew 20 uA from VREFP to VREFN, through the 50 Ohm source
+impedance of each pin, so the DAC span was 2 mV short (0.2% of converter
+gain). The ladder is now 250 kOhm (4 uA), which leaves 0.4 mV. The anticipation
+tap then recovers more slowly from the comparator's reference switch, which
+moves the handover margin by a few millivolts.
 
 5. Simulation
 =============

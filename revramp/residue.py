@@ -118,6 +118,8 @@ xlq2 q2 0 0 vdd vdd lq2 sky130_fd_sc_hd__buf_1
 
 def fit(levels, residues):
     """Slope, intercept, and the largest deviation from the best-fit line, of VO against VIN."""
+    if len(levels) != len(residues) or len(levels) < 3 or not numpy.all(numpy.isfinite(residues)):
+        raise ValueError("a line fit needs three or more finite residues, one a level")
     slope, intercept = numpy.polyfit(levels, residues, 1)
     deviation = numpy.max(numpy.abs(numpy.asarray(residues) - (slope * numpy.asarray(levels) + intercept)))
     return slope, intercept, deviation
@@ -128,6 +130,8 @@ def step_errors(lines):
 
     The step is the distance between neighbouring segment lines at VIN = VCM.
     """
+    if sorted(lines) != sorted(DAC):
+        raise ValueError(f"segments {sorted(lines)} given, {sorted(DAC)} needed")
     at = {segment: slope * converter.VCM + intercept for segment, (slope, intercept) in lines.items()}
     return {segment: (at[segment - 1] - at[segment]) - (DAC[segment] - DAC[segment - 1]) for segment in (0, 1)}
 
