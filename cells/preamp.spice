@@ -11,8 +11,16 @@ xpref   PBIAS  IBPRE  VSS    VSS sky130_fd_pr__nfet_01v8 w=8   l=0.5  ad=2.32  a
 xpdiode PBIAS  PBIAS  VDD    VDD sky130_fd_pr__pfet_01v8 w=8   l=6    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ load reference, same L as the loads
 
 *---------------------------------------- input pair
-xinp    OUTN   INP    TAIL   VSS sky130_fd_pr__nfet_01v8 w=32  l=0.18 ad=4.64  as=6.96  pd=17.6  ps=25.6 m=4 mult=4  $ 4 x 32 um for gm, short L keeps VC light, offset is auto-zeroed
-xinn    OUTP   INN    TAIL   VSS sky130_fd_pr__nfet_01v8 w=32  l=0.18 ad=4.64  as=6.96  pd=17.6  ps=25.6 m=4 mult=4  $ matches xinp
+* Four units a side for gm, each its own instance so that mismatch averages
+* over them as it does in the common-centroid layout. Short L keeps VC light.
+xinp1   OUTN   INP    TAIL   VSS sky130_fd_pr__nfet_01v8 w=32  l=0.18 ad=4.64  as=6.96  pd=17.6  ps=25.6
+xinp2   OUTN   INP    TAIL   VSS sky130_fd_pr__nfet_01v8 w=32  l=0.18 ad=4.64  as=6.96  pd=17.6  ps=25.6
+xinp3   OUTN   INP    TAIL   VSS sky130_fd_pr__nfet_01v8 w=32  l=0.18 ad=4.64  as=6.96  pd=17.6  ps=25.6
+xinp4   OUTN   INP    TAIL   VSS sky130_fd_pr__nfet_01v8 w=32  l=0.18 ad=4.64  as=6.96  pd=17.6  ps=25.6
+xinn1   OUTP   INN    TAIL   VSS sky130_fd_pr__nfet_01v8 w=32  l=0.18 ad=4.64  as=6.96  pd=17.6  ps=25.6
+xinn2   OUTP   INN    TAIL   VSS sky130_fd_pr__nfet_01v8 w=32  l=0.18 ad=4.64  as=6.96  pd=17.6  ps=25.6
+xinn3   OUTP   INN    TAIL   VSS sky130_fd_pr__nfet_01v8 w=32  l=0.18 ad=4.64  as=6.96  pd=17.6  ps=25.6
+xinn4   OUTP   INN    TAIL   VSS sky130_fd_pr__nfet_01v8 w=32  l=0.18 ad=4.64  as=6.96  pd=17.6  ps=25.6
 
 *---------------------------------------- loads
 xloadp  OUTP   PBIAS  VDD    VDD sky130_fd_pr__pfet_01v8 w=30  l=6    ad=8.7   as=8.7   pd=60.58 ps=60.58 m=4 mult=4 $ 15x, 75 uA, long L for low gm and noise
