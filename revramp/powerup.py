@@ -1,0 +1,111 @@
+#-------------------------------------------------------------------------------
+# powerup.py  first conversion after a held reset, bootstraps empty
+#-------------------------------------------------------------------------------
+"""The powerup bench: the first conversion after power-up.
+
+Every bootstrap capacitor of the macro starts empty, as after power-up or after
+a reset long enough for its charge to leak away. RST_N is then held low with
+the clock stopped, and the first conversion of 1.4 V follows at the production
+trim code. The deck is the convert bench's own, with its reset and everything
+after it moved later.
+"""
+
+import sys
+
+from . import convert, converter, ngspice, trim
+
+LEVEL = converter.VREFP
+HOLD = 3000.0                                               # ns, RST_N low
+FIRST_EDGE = convert.FIRST_EDGE + HOLD
+SAMPLE = FIRST_EDGE + 1.5 * convert.PERIOD                  # falling edge of cycle 0
+CODE_READ = convert.VALID_EDGE + 12
+
+# bootstrap capacitors: (instance path, prefix of its nodes, node its bottom plate follows)
+BOOTSTRAPS = [("xadc.xstage.xsw", "in", "vin")]
+BOOTSTRAPS += [(f"xadc.xstage.{cap_set}", prefix, source)
+               for cap_set in ("xseta", "xsetb")
+               for prefix, source in (("sum", "vrefn"), ("sumd", "vrefn"), ("xcon", "vrefn"),
+                                      ("xconb", "vrefn"), ("dz", "vcm"), ("tov", "vcm"))]
+SOURCE_LEVELS = {"vin": LEVEL, "vrefn": converter.VREFN, "vcm": converter.VCM}
+
+INPUT_SWITCH = "xadc.xstage.xsw"
+VO = "xadc.xstage.vo"
+FIGURES = ["boot_v", "vo_sample", "vin_sample"]
+
+
+def empty_bootstraps():
+    """Initial conditions: both plates and the gate of every bootstrap at one level.
+
+    The operating point is solved with the sequencer's outputs unknown, at half
+    the supply, so INSW is also held at its reset level there.
+    """
+    lines = ["*---------------------------------------- bootstraps empty, INSW at reset"]
+    for path, prefix, source in BOOTSTRAPS:
+        level = SOURCE_LEVELS[source]
+        nodes = " ".join(f"v({path}.{prefix}_{node})={level:.4f}" for node in ("top", "bot", "gate"))
+        lines.append(f".ic {nodes}")
+    lines.append(f".ic v(xadc.xstage.insw)={ngspice.corner()[1]} v(xadc.xstage.xsw.insw_bar)=0")
+    return "\n".join(lines) + "\n"
+
+
+def sample_measures():
+    """Input-switch bootstrap and stage output at the sampling instant."""
+    top, bottom = f"{INPUT_SWITCH}.in_top", f"{INPUT_SWITCH}.in_bot"
+    at = f"at={SAMPLE - 1:.3f}n"
+    return f"""*---------------------------------------- sample
+.save v({top}) v({bottom}) v({VO}) v(vin)
+.meas tran boot_v find v({top},{bottom}) {at}
+.meas tran vo_sample find v({VO}) {at}
+.meas tran vin_sample find v(vin) {at}
+"""
+
+
+def moved(deck, old, new, count=1):
+    """deck with old replaced by new, where old occurs exactly count times."""
+    if deck.count(old) != count:
+        raise ngspice.SimulationError(f"the conversion deck holds '{old}' {deck.count(old)} times, not {count}")
+    return deck.replace(old, new)
+
+
+def powerup_deck(trim_code):
+    """The conversion deck with RST_N held low for HOLD before the first clock edge."""
+    deck = convert.conversion_deck(LEVEL, trim_code, extra=empty_bootstraps() + sample_measures())
+
+    # RST_N falls at once, because the sequencer's outputs stay unknown until it does
+    deck = moved(deck, "pwl(0 {vdd} 2n {vdd} 2.2n 0 12n 0 12.2n {vdd})",
+                 f"pwl(0 {{vdd}} 0.2n {{vdd}} 0.4n 0 {HOLD + 12:.1f}n 0 {HOLD + 12.2:.1f}n {{vdd}})")
+    deck = moved(deck, f"pulse(0 {{vdd}} {convert.FIRST_EDGE}n", f"pulse(0 {{vdd}} {FIRST_EDGE}n")
+    deck = moved(deck, f"at={CODE_READ:.3f}n", f"at={CODE_READ + HOLD:.3f}n", count=converter.BITS)
+    deck = moved(deck, f".tran 0.5n {convert.STOP:.3f}n", f".tran 0.5n {convert.STOP + HOLD:.3f}n")
+    return deck
+
+
+def main():
+    folder = ngspice.work_folder("powerup")
+
+    # production trim, as the convert bench does it
+    points = [(f"tester_{level:.2f}V_code{code}", level, code) for code in convert.TESTER_CODES for level in convert.TESTER_LEVELS]
+    codes, cpu = convert.convert(points, folder)
+    trim_code, _, _ = trim.solve([(level, code, result) for (_, level, code), result in zip(points, codes)])
+
+    # first conversion after the held reset
+    values, seconds = ngspice.run(powerup_deck(trim_code), folder, "powerup",
+                                  ["valid_rise", "vdd_level", *convert.CODE_BITS, *FIGURES])
+    code = convert.code_of(dict(values, valid_rise=values["valid_rise"] - HOLD * 1e-9))
+
+    print(f"trim_code = {trim_code}")
+    print(f"boot_v = {values['boot_v']:.4f}")
+    print(f"sample_error_mv = {(values['vo_sample'] - values['vin_sample']) * 1e3:.2f}")
+    print(f"code = {code}")
+    print(f"code_error_lsb = {abs(converter.code_error(LEVEL, code)):.3f}")
+    print(f"cpu_s_per_conversion = {sum(cpu) / len(cpu):.1f}")
+    print(f"cpu_s_powerup = {seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, trim.RecordError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
