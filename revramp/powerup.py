@@ -30,7 +30,7 @@ SOURCE_LEVELS = {"vin": LEVEL, "vrefn": converter.VREFN, "vcm": converter.VCM}
 
 INPUT_SWITCH = "xadc.xstage.xsw"
 VO = "xadc.xstage.vo"
-FIGURES = ["boot_v", "vo_sample", "vin_sample"]
+FIGURES = ["boot_top", "boot_bottom", "vo_sample", "vin_sample"]
 
 
 def empty_bootstraps():
@@ -54,7 +54,8 @@ def sample_measures():
     at = f"at={SAMPLE - 1:.3f}n"
     return f"""*---------------------------------------- sample
 .save v({top}) v({bottom}) v({VO}) v(vin)
-.meas tran boot_v find v({top},{bottom}) {at}
+.meas tran boot_top find v({top}) {at}
+.meas tran boot_bottom find v({bottom}) {at}
 .meas tran vo_sample find v({VO}) {at}
 .meas tran vin_sample find v(vin) {at}
 """
@@ -94,7 +95,7 @@ def main():
     code = convert.code_of(dict(values, valid_rise=values["valid_rise"] - HOLD * 1e-9))
 
     print(f"trim_code = {trim_code}")
-    print(f"boot_v = {values['boot_v']:.4f}")
+    print(f"boot_v = {values['boot_top'] - values['boot_bottom']:.4f}")
     print(f"sample_error_mv = {(values['vo_sample'] - values['vin_sample']) * 1e3:.2f}")
     print(f"code = {code}")
     print(f"code_error_lsb = {abs(converter.code_error(LEVEL, code)):.3f}")
