@@ -43,7 +43,11 @@ xhh   CLKP a4  VSS VSS VDD VDD hh  sky130_fd_sc_hd__and2_2    $ late high half
 
 *---------------------------------------- stage controls
 xrun  LRUN  VSS VSS VDD VDD RUN  sky130_fd_sc_hd__buf_1
-xins  LINSW VSS VSS VDD VDD INSW sky130_fd_sc_hd__buf_1
+
+* LINSW is high from reset to the sampling edge, so INSW is opened until tap 4
+* in every high half while the input bootstrap recharges. The input is tracked
+* in the late high half, in which SUM closes at the same tap.
+xins  LINSW dok VSS VSS VDD VDD INSW sky130_fd_sc_hd__and2_1
 xpre  LRUN  hh  VSS VSS VDD VDD PRESET sky130_fd_sc_hd__and2_1
 
 xxa   LXSEL_A xok VSS VSS VDD VDD XCON_A sky130_fd_sc_hd__and2_1
