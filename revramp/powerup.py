@@ -5,16 +5,18 @@
 
 Every bootstrap capacitor of the macro starts empty, as after power-up or after
 a reset long enough for its charge to leak away. RST_N is then held low with
-the clock stopped, and the first conversion of 1.4 V follows at the production
-trim code. The deck is the convert bench's own, with its reset and everything
-after it moved later.
+the clock stopped, and the first conversion of an input near the top of the
+range follows at the production trim code. The deck is the convert bench's
+own, with its reset and everything after it moved later.
 """
 
 import sys
 
 from . import convert, converter, ngspice, trim
 
-LEVEL = converter.VREFP
+# A sample taken high at VREFP still reads 1023, only 1 LSB from its ideal code,
+# so the input lies about 10 LSB below VREFP.
+LEVEL = 1.39
 HOLD = 3000.0                                               # ns, RST_N low
 FIRST_EDGE = convert.FIRST_EDGE + HOLD
 SAMPLE = FIRST_EDGE + 1.5 * convert.PERIOD                  # falling edge of cycle 0
@@ -36,8 +38,10 @@ FIGURES = ["boot_top", "boot_bottom", "vo_sample", "vin_sample"]
 def empty_bootstraps():
     """Initial conditions: both plates and the gate of every bootstrap at one level.
 
-    The operating point is solved with the sequencer's outputs unknown, at half
-    the supply, so INSW is also held at its reset level there.
+    INSW is set to its reset level for the operating point as well. The
+    sequencer's outputs still stay unknown for the first nanosecond, until RST_N
+    reaches it, and the input bootstrap takes up part of a charge then, which
+    boot_v shows at the sample.
     """
     lines = ["*---------------------------------------- bootstraps empty, INSW at reset"]
     for path, prefix, source in BOOTSTRAPS:
