@@ -18,6 +18,17 @@ HEADER = "revramp tester record 1"
 COLUMNS = ["level_v", "trim", "code"]
 TRIM_CODES = 16
 
+# I2 follows I2(8) ((15 + code) / 23)^2, so the offset per code between two
+# codes grows with them and is taken relative to the tester's codes 0 and 8.
+# The window on that pair is -0.5 to -4 LSB a code. The corners give -1.9 to
+# -2.3 and a retuned I2 is meant to give about -1, so -0.5 leaves room for the
+# spread of the retuned circuit and for the 1/8 LSB a code that quantization
+# of the four codes can add, while a DAC that does not act lands far below it.
+# Beyond -4 the overshoot is nearly twice the design's, and half a trim step
+# would take 2 LSB of the code-error limit.
+TESTER_PAIR = (0, 8)
+SLOPE_WINDOW = (-4.0, -0.5)                     # LSB a code on the tester pair
+
 
 class RecordError(ValueError):
     """A tester record that can't be trimmed from."""
@@ -73,15 +84,42 @@ def offsets(rows):
     return found
 
 
+def law_step(low, high):
+    """Mean rise of ((15 + code) / 23)^2 a code between two trim codes."""
+    return ((15 + high) ** 2 - (15 + low) ** 2) / (high - low) / 23 ** 2
+
+
+def slope_window(low, high):
+    """Lowest and highest offset per code that the design allows between two trim codes."""
+    scale = law_step(low, high) / law_step(*TESTER_PAIR)
+    return SLOPE_WINDOW[0] * scale, SLOPE_WINDOW[1] * scale
+
+
 def solve(rows):
     """(trim code, offset per code in LSB, offsets by code) for a checked record."""
     found = offsets(rows)
     (low, low_offset), (high, high_offset) = sorted(found.items())
     slope = (high_offset - low_offset) / (high - low)
-    if slope >= 0:
-        raise RecordError(f"the offset does not fall as the trim code rises ({slope:+.2f} LSB per code), so I2 is not acting")
+    steepest, flattest = slope_window(low, high)
+    if slope > flattest:
+        raise RecordError(f"the offset moves by {slope:+.3f} LSB per code between codes {low} and {high}, "
+                          f"outside {steepest:.2f} to {flattest:.2f} by design, so I2 is not acting")
+    if slope < steepest:
+        raise RecordError(f"the offset moves by {slope:+.3f} LSB per code between codes {low} and {high}, "
+                          f"outside {steepest:.2f} to {flattest:.2f} by design, so the fine overshoot is too large")
+
     best = round(low - low_offset / slope)
-    return min(max(best, 0), TRIM_CODES - 1), slope, found
+    if not 0 <= best < TRIM_CODES:
+        raise RecordError(f"the offset of {low_offset:+.3f} LSB at code {low} needs trim code {best}, "
+                          f"outside 0 to {TRIM_CODES - 1}, so the part cannot be trimmed")
+    return best, slope, found
+
+
+def end_note(code):
+    """A note for a code at either end of the range, else None."""
+    if code in (0, TRIM_CODES - 1):
+        return f"note: trim code {code} is at the end of the range, with no code to spare"
+    return None
 
 
 def main(argv=None):
@@ -99,6 +137,8 @@ def main(argv=None):
         print(f"offset_code{trim}_lsb = {offset:.3f}")
     print(f"offset_per_code_lsb = {slope:.3f}")
     print(f"trim_code = {code}")
+    if note := end_note(code):
+        print(note)
     return 0
 
 

@@ -1,6 +1,7 @@
 #-------------------------------------------------------------------------------
 # test_trim.py  production trim on known and garbled tester records
 #-------------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import pytest
@@ -34,7 +35,24 @@ def test_row_order_does_not_matter():
 
 def test_command_prints_code(capsys):
     assert trim.main([str(CASES / "trim_high_offset.txt")]) == 0
-    assert "trim_code = 10" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "trim_code = 10" in out
+    assert "note:" not in out
+
+
+def test_code_at_end_of_range_gets_note(capsys):
+    code, slope, _ = solve("trim_at_code_15.txt")
+    assert (code, slope) == (15, pytest.approx(-2.0))
+    assert trim.main([str(CASES / "trim_at_code_15.txt")]) == 0
+    assert "note: trim code 15 is at the end of the range" in capsys.readouterr().out
+
+
+# design window of the offset per code
+def test_window_follows_design_law():
+    assert trim.slope_window(0, 8) == (pytest.approx(-4.0), pytest.approx(-0.5))
+    steepest, flattest = trim.slope_window(8, 15)
+    assert steepest == pytest.approx(-4.0 * 53 / 38)
+    assert flattest == pytest.approx(-0.5 * 53 / 38)
 
 
 # garbled records
@@ -63,3 +81,19 @@ def test_current_that_does_not_act_fails():
     rows = [(0.65, 8, 259), (1.15, 8, 772), (0.65, 0, 259), (1.15, 0, 772)]
     with pytest.raises(trim.RecordError, match="not acting"):
         trim.solve(rows)
+
+
+# parts that cannot be trimmed
+@pytest.mark.parametrize("name, words", [
+    ("trim_dac_not_acting.txt", "-0.062 LSB per code between codes 0 and 8, outside -4.00 to -0.50 by design, so I2 is not acting"),
+    ("trim_steep_step.txt", "-5.500 LSB per code between codes 0 and 8, outside -4.00 to -0.50 by design, so the fine overshoot"),
+    ("trim_beyond_code_15.txt", "needs trim code 18, outside 0 to 15"),
+    ("trim_below_code_0.txt", "needs trim code -3, outside 0 to 15"),
+])
+def test_untrimmable_part_fails(name, words, capsys):
+    with pytest.raises(trim.RecordError, match=re.escape(words)):
+        solve(name)
+    assert trim.main([str(CASES / name)]) == 1
+    captured = capsys.readouterr()
+    assert words in captured.err
+    assert "trim_code" not in captured.out
