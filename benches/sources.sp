@@ -30,13 +30,23 @@ vmc       out   outc  0
 vmf       outf  out   0
 
 .control
-* code 8
-dc vout 0.36 1.7 0.02
+* code 8, swept to the supply
+op
+let supply = v(vdd)
+dc vout 0.36 $&supply 0.02
 let i1 = -i(vmc)*1e6
 let i2 = -i(vmf)*1e6
 meas dc i1_ua find i1 at=0.7
 let err = abs(i1/i1_ua - 1)
-meas dc coarse_headroom_v when err=0.02 rise=1 from=0.7
+let err_above = err * (v(out) gt 0.69)
+* At a high supply and low temperature I1 can stay within 2% all the way up,
+* and then the headroom found is the end of the sweep, not a failed measure.
+if vecmax(err_above) > 0.02
+  meas dc coarse_headroom_v when err=0.02 rise=1 from=0.7
+else
+  let coarse_headroom_v = v(out)[length(v(out)) - 1]
+  print coarse_headroom_v
+end
 meas dc i2_code8_ua find i2 at=0.7
 meas dc i2_at_038 find i2 at=0.38
 meas dc i2_at_042 find i2 at=0.42
