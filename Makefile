@@ -9,10 +9,12 @@ RTL       = rtl/revramp_logic.sv
 CONFIGS   = $(wildcard signoff/*.toml)
 LEVEL    ?= 0.9
 TRIM     ?= 8
+CORNER   ?= tt
+LEVELS   ?= 64
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl logic test signoff check convert clean
+.PHONY: all rtl logic test signoff check convert sweep clean
 
 all: rtl logic
 
@@ -50,6 +52,12 @@ check: test signoff
 #---------------------------------------- one conversion at tt
 convert: rtl
 	$(PYTHON) -m revramp.convert --level $(LEVEL) --trim $(TRIM)
+
+#---------------------------------------- long DC sweep, outside CI
+# About 4 CPU minutes a conversion. WORKERS caps the parallel ngspice runs.
+sweep: rtl
+	SWEEP_LEVELS=$(LEVELS) $(if $(WORKERS),SWEEP_WORKERS=$(WORKERS)) \
+	  signoff sim benches/sweep.toml sweep --corner $(CORNER)
 
 clean:
 	rm -rf build
