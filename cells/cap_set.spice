@@ -21,6 +21,21 @@ xinv_dz_p     dz_bar     DZ         VDD       VDD       sky130_fd_pr__pfet_01v8 
 xinv_os_n     os_bar     OS         VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
 xinv_os_p     os_bar     OS         VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
+*---------------------------------------- late complements for the bottom plates
+* TOV and DZ release their bottom plates three gate delays after the switch
+* starts to close, so the gate charge is drawn while the plate still sits on
+* VSS. Released at once, the plate swung below VSS and the hold devices saw
+* over 2.2 V at ff_hot.
+xinv_tovb_n   tov_buf    tov_bar    VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+xinv_tovb_p   tov_buf    tov_bar    VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xinv_tovl_n   tov_late   tov_buf    VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
+xinv_tovl_p   tov_late   tov_buf    VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xc_tov_late   VSS        tov_late   VSS       VSS       sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ slows the release, takes the kick from the plate
+xinv_dzb_n    dz_buf     dz_bar     VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+xinv_dzb_p    dz_buf     dz_bar     VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xinv_dzl_n    dz_late    dz_buf     VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+xinv_dzl_p    dz_late    dz_buf     VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
 *---------------------------------------- capacitors
 xc1           x         b1        sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62  $ 500 fF with perimeter
 xc2           x         VO        sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62  $ matches C1
@@ -92,31 +107,34 @@ xm_xconb_gd   xconb_mid  xcon_buf   VSS       VSS       sky130_fd_pr__nfet_01v8 
 * as VO crosses its threshold.
 xm_tov        b1         tov_gate   VO        VSS       sky130_fd_pr__nfet_01v8 w=12  l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 65 to 90 Ohm over 0 to 1.6 V
 
+* The gate sits near VO + 1.6 V, up to 3.6 V when VO reaches the supply, which
+* a pull-down cascode from VDD cannot hold within the 1.95 V rating. The gate
+* is therefore discharged into the bottom plate, which never stands more than
+* the capacitor's charge below it, and the bottom plate goes to VSS.
 xc_tov_boot   tov_top   tov_bot   sky130_fd_pr__cap_mim_m3_1 w=9     l=9
-xm_tov_bd     tov_bot    tov_bar    VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+xm_tov_bd     tov_bot    tov_late   VSS       VSS       sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xm_tov_bi     VO         tov_gate   tov_bot   VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xm_tov_tc     tov_top    tov_gate   VDD       tov_top   sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xm_tov_tg     tov_gate   tov_hold   tov_top   tov_top   sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xm_tov_hu     tov_hold   TOV        VDD       VDD       sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
-xm_tov_hd     tov_hold   TOV        tov_bot   VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
-xm_tov_gc     tov_gate   VDD        tov_mid   VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xm_tov_gd     tov_mid    tov_bar    VSS       VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xm_tov_tg     tov_gate   tov_hold   tov_top   tov_top   sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xm_tov_hu     tov_hold   TOV        VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xm_tov_hd     tov_hold   TOV        tov_bot   VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xm_tov_go     tov_gate   tov_hold   tov_bot   VSS       sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58  ps=3.58
 
 *---------------------------------------- C1 to the references
 xm_dp         b1         dp_bar     VREFP     VDD       sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 1.9 ns with C1 at ss_cold
 xm_dn         b1         DN         VREFN     VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xm_dz         b1         dz_gate    VCM       VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
-* b1 settles on VCM through this switch, so its gate is stacked on VCM.
+* b1 settles on VCM through this switch, so its gate is stacked on VCM. Its
+* gate is discharged into the bottom plate, as the TOV gate is.
 xc_dz_boot    dz_top    dz_bot    sky130_fd_pr__cap_mim_m3_1 w=5     l=5
-xm_dz_bd      dz_bot     dz_bar     VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+xm_dz_bd      dz_bot     dz_late    VSS       VSS       sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xm_dz_bi      VCM        dz_gate    dz_bot    VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xm_dz_tc      dz_top     dz_gate    VDD       dz_top    sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xm_dz_tg      dz_gate    dz_hold    dz_top    dz_top    sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xm_dz_hu      dz_hold    DZ         VDD       VDD       sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
 xm_dz_hd      dz_hold    DZ         dz_bot    VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
-xm_dz_gc      dz_gate    VDD        dz_mid    VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xm_dz_gd      dz_mid     dz_bar     VSS       VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xm_dz_go      dz_gate    dz_hold    dz_bot    VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 *---------------------------------------- overshoot-correction step
 * The VCM side uses a PMOS in a well tied to VCM. The plate never rises above

@@ -1,0 +1,196 @@
+#-------------------------------------------------------------------------------
+# oxide.py  oxide and drain voltages of the switch devices
+#-------------------------------------------------------------------------------
+"""The oxide bench: one residue cycle at each end of the input range.
+
+Every MOSFET of both capacitor sets and of the input and preset switches is
+followed through the cycle, and the largest |V_GS|, |V_GD| and |V_DS| are
+printed with the device that has them. Only nets of cap_set and switches are
+probed, so the bench holds with an extracted core.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+from . import convert, converter, ngspice, residue
+
+CELLS = {"cap_set": ("xseta", "xsetb"), "switches": ("xsw",)}
+LEVELS = {"low": converter.VREFN, "high": converter.VREFP}
+ACTIVE = "A"
+TRIM_CODE = convert.UNTRIMMED
+RATING = 1.95                                   # V, highest V_GS and V_DS of the 1.8 V models
+MOSFET = re.compile(r"\bsky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?\b")
+SHOWN = 6
+
+
+#---------------------------------------- netlist reading
+def cards(text):
+    """Lines of a SPICE text with comments dropped and continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def netlist_text():
+    """The cell netlist of the run, with its includes read in."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        paths = [Path(os.environ["SIGNOFF_NETLIST"])]
+    else:
+        paths = [ngspice.ROOT / "cells" / f"{leaf}.spice" for leaf in ngspice.LEAVES]
+    text, seen = [], set()
+    while paths:
+        path = paths.pop(0).resolve()
+        if path in seen:
+            continue
+        seen.add(path)
+        body = path.read_text()
+        text.append(body)
+        for card in cards(body):
+            if card.lower().startswith(".include"):
+                paths.append(path.parent / card.split(None, 1)[1].strip("'\""))
+    return "\n".join(text)
+
+
+def subcircuits(text):
+    """{name: (ports, cards)} of every subcircuit in a SPICE text, names in lower case."""
+    found, current = {}, None
+    for card in cards(text):
+        words = card.lower().split()
+        if words[0] == ".subckt":
+            current = (words[1], words[2:], [])
+        elif words[0] == ".ends" and current:
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current:
+            current[2].append(words)
+    return found
+
+
+def instance_nodes(words):
+    """Nodes and cell of an instance card, with parameters left out."""
+    nodes = [word for word in words[1:] if "=" not in word]
+    return nodes[:-1], nodes[-1]
+
+
+#---------------------------------------- devices to follow
+def devices(deck, cell_text):
+    """{path: (drain, gate, source)} as top-level nets, for every MOSFET of the cells followed."""
+    cells = subcircuits(cell_text)
+    stage_cells = subcircuits(deck)
+    top = next(words for words in (card.lower().split() for card in cards(deck)) if words[0] == "xstage")
+    top_nodes, stage_name = instance_nodes(top)
+    stage_ports, stage_cards = stage_cells[stage_name]
+    stage_map = dict(zip(stage_ports, top_nodes))
+
+    found = {}
+    for cell, instances in CELLS.items():
+        if cell not in cells:
+            raise ngspice.SimulationError(f"the netlist has no subcircuit {cell}")
+        ports, body = cells[cell]
+        for instance in instances:
+            words = next((words for words in stage_cards if words[0] == instance), None)
+            if words is None:
+                raise ngspice.SimulationError(f"revramp_stage has no instance {instance}")
+            nodes, _ = instance_nodes(words)
+            outer = {port: stage_map.get(node, f"xstage.{node}") for port, node in zip(ports, nodes)}
+            for card in body:
+                if card[0].startswith("x") and MOSFET.search(" ".join(card)):
+                    drain, gate, source = (outer.get(node, f"xstage.{instance}.{node}") for node in card[1:4])
+                    found[f"xstage.{instance}.{card[0]}"] = (drain, gate, source)
+    if not found:
+        raise ngspice.SimulationError("no MOSFETs found in cap_set and switches")
+    return found
+
+
+#---------------------------------------- deck and reading
+def measures_for(nets, table):
+    """Transient of the residue cycle that writes every net followed to table."""
+    saved = " ".join(f"v({net})" for net in sorted(nets))
+
+    def measures(start, half_vdd):
+        return f""".option klu
+.save {saved}
+.tran 0.5n {residue.STOP:.3f}n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {table} all
+meas tran vo_peak max v(xstage.vo)
+.endc
+"""
+    return measures
+
+
+def read_table(path):
+    """{net: samples} of a wrdata table, time included."""
+    with open(path) as file:
+        names = [name.lower() for name in file.readline().split()]
+    data = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    table = {re.sub(r"^v\((.*)\)$", r"\1", name): data[:, column] for column, name in enumerate(names)}
+    return table
+
+
+def stress(found, table):
+    """(quantity, volts, device, time in ns) for every device and each of V_GS, V_GD and V_DS."""
+    time = table["time"]
+    zero = numpy.zeros_like(time)
+    rows = []
+    for device, (drain, gate, source) in found.items():
+        drain, gate, source = (zero if net == "0" else table[net] for net in (drain, gate, source))
+        for quantity, difference in (("vgs", gate - source), ("vgd", gate - drain), ("vds", drain - source)):
+            index = int(numpy.argmax(numpy.abs(difference)))
+            rows.append((quantity, abs(difference[index]), device, time[index] * 1e9))
+    return rows
+
+
+def main():
+    folder = ngspice.work_folder("oxide")
+    probe = residue.cycle_deck(ACTIVE, LEVELS["low"], TRIM_CODE, measures=lambda start, half: "")
+    found = devices(probe, netlist_text())
+    nets = {net for terminals in found.values() for net in terminals if net != "0"}
+
+    jobs = [(residue.cycle_deck(ACTIVE, level, TRIM_CODE, measures=measures_for(nets, f"cycle_{side}.txt")),
+             folder, f"cycle_{side}", ["vo_peak"]) for side, level in LEVELS.items()]
+    results = ngspice.run_many(jobs, workers=len(jobs))
+
+    rows = []
+    for (side, level), (values, _) in zip(LEVELS.items(), results):
+        table = read_table(Path(folder) / f"cycle_{side}.txt")
+        if missing := sorted(nets - table.keys()):
+            raise ngspice.SimulationError(f"cycle_{side}: no samples of {', '.join(missing[:3])}")
+        rows += [(quantity, volts, device, at, level) for quantity, volts, device, at in stress(found, table)]
+        print(f"vo_peak_{side}_v = {values['vo_peak']:.4f}")
+
+    # worst of each quantity, then the devices nearest the rating
+    for quantity in ("vgs", "vgd", "vds"):
+        volts, device, at, level = max((volts, device, at, level) for kind, volts, device, at, level in rows if kind == quantity)
+        print(f"{quantity}_max_v = {volts:.4f}")
+        print(f"note: largest |{quantity.upper()}| {volts:.3f} V on {device}, VIN {level:.2f} V, {at:.1f} ns")
+    worst = sorted(rows, key=lambda row: -row[1])
+    for quantity, volts, device, at, level in worst[:SHOWN]:
+        print(f"note: {device} |{quantity.upper()}| {volts:.3f} V, VIN {level:.2f} V, {at:.1f} ns")
+    over = sorted({device for _, volts, device, _, _ in rows if volts > RATING})
+    print(f"devices_over_rating = {len(over)}")
+    print(f"devices_followed = {len(found)}")
+    print(f"oxide_max_v = {worst[0][1]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
