@@ -18,7 +18,7 @@ xinv_inl_p  in_late  in_buf   VDD    VDD    sky130_fd_pr__pfet_01v8 w=1   l=0.15
 * into the bottom plate rather than through a cascode from VDD, and the plate
 * is released three gate delays late so that it cannot swing below VSS.
 xm_in       VO       in_gate  VIN    VSS    sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1 kOhm, 400 ns is 200 time constants
-xc_in_boot in_top in_bot sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3  $ 110 fF, ten times the gate node
+xc_in_boot in_top in_bot sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5  $ 115 fF, ten times the gate node
 xm_in_bd    in_bot   in_late  VSS    VSS    sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm_in_bi    VIN      in_gate  in_bot VSS    sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_in_tc    in_top   in_gate  VDD    in_top sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
