@@ -22,10 +22,23 @@ xinv_os_n     os_bar     OS         VSS       VSS       sky130_fd_pr__nfet_01v8 
 xinv_os_p     os_bar     OS         VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 *---------------------------------------- late complements for the bottom plates
-* TOV and DZ release their bottom plates three gate delays after the switch
-* starts to close, so the gate charge is drawn while the plate still sits on
-* VSS. Released at once, the plate swung below VSS and the hold devices saw
-* over 2.2 V at ff_hot.
+* Every bootstrap keeps its bottom plate on VSS for three gate delays after
+* the switch starts to close, so the gate charge is drawn while the plate is
+* still held. Released at once, the plate swung below VSS and the hold devices
+* saw up to 2.47 V at ff_hot. The summing and comparator switches connect the
+* plate to VREFN one delay later again, through a device of their own, because
+* a plate held on VSS while the boosted gate opens the usual follower would
+* draw charge from VREFN and move the residue.
+xinv_suml_n   sum_late   sum_buf    VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+xinv_suml_p   sum_late   sum_buf    VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xinv_sumlb_n  sum_lbuf   sum_late   VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+xinv_sumlb_p  sum_lbuf   sum_late   VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xinv_sumdlb_n sumd_lbuf  sum_lbuf   VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+xinv_sumdlb_p sumd_lbuf  sum_lbuf   VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xinv_xconl_n  xcon_late  xcon_buf   VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+xinv_xconl_p  xcon_late  xcon_buf   VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xinv_xconlb_n xcon_lbuf  xcon_late  VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+xinv_xconlb_p xcon_lbuf  xcon_late  VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xinv_tovb_n   tov_buf    tov_bar    VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
 xinv_tovb_p   tov_buf    tov_bar    VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xinv_tovl_n   tov_late   tov_buf    VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
@@ -55,8 +68,8 @@ xm_sum_dummy  x          sumd_gate  x         VSS       sky130_fd_pr__nfet_01v8 
 * stacked on VREFN while it is closed. VREFN rather than VCM keeps the oxide
 * near VDD when X sits at 0.2 V, and the cascode does the same for the pull-down.
 xc_sum_boot   sum_top   sum_bot   sky130_fd_pr__cap_mim_m3_1 w=7     l=7      $ 100 fF, ten times the gate node
-xm_sum_bd     sum_bot    sum_bar    VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
-xm_sum_bi     VREFN      sum_gate   sum_bot   VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xm_sum_bd     sum_bot    sum_late   VSS       VSS       sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xm_sum_bf     sum_bot    sum_lbuf   VREFN     VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xm_sum_tc     sum_top    sum_gate   VDD       sum_top   sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xm_sum_tg     sum_gate   sum_hold   sum_top   sum_top   sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xm_sum_hu     sum_hold   SUM        VDD       VDD       sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
@@ -65,8 +78,8 @@ xm_sum_gc     sum_gate   VDD        sum_mid   VSS       sky130_fd_pr__nfet_01v8 
 xm_sum_gd     sum_mid    sum_bar    VSS       VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 xc_sumd_boot  sumd_top  sumd_bot  sky130_fd_pr__cap_mim_m3_1 w=6     l=6
-xm_sumd_bd    sumd_bot   sum_buf    VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
-xm_sumd_bi    VREFN      sumd_gate  sumd_bot  VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xm_sumd_bd    sumd_bot   sum_lbuf   VSS       VSS       sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
+xm_sumd_bf    sumd_bot   sumd_lbuf  VREFN     VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xm_sumd_tc    sumd_top   sumd_gate  VDD       sumd_top  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xm_sumd_tg    sumd_gate  sumd_hold  sumd_top  sumd_top  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xm_sumd_hu    sumd_hold  sum_bar    VDD       VDD       sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
@@ -81,8 +94,8 @@ xm_xcon       x          xcon_gate  VC        VSS       sky130_fd_pr__nfet_01v8 
 xm_xcon_dummy x          xconb_gate x         VSS       sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ equal to the main switch
 
 xc_xcon_boot  xcon_top  xcon_bot  sky130_fd_pr__cap_mim_m3_1 w=7     l=7
-xm_xcon_bd    xcon_bot   xcon_bar   VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
-xm_xcon_bi    VREFN      xcon_gate  xcon_bot  VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xm_xcon_bd    xcon_bot   xcon_late  VSS       VSS       sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
+xm_xcon_bf    xcon_bot   xcon_lbuf  VREFN     VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xm_xcon_tc    xcon_top   xcon_gate  VDD       xcon_top  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xm_xcon_tg    xcon_gate  xcon_hold  xcon_top  xcon_top  sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xm_xcon_hu    xcon_hold  XCON       VDD       VDD       sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
