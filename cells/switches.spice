@@ -8,8 +8,9 @@ xinv_insw_n insw_bar INSW     VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 xinv_insw_p insw_bar INSW     VDD    VDD    sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_inb_n  in_buf   insw_bar VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xinv_inb_p  in_buf   insw_bar VDD    VDD    sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_inl_n  in_late  in_buf   VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xinv_inl_n  in_late  in_buf   VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.5 l=0.5  ad=0.15 as=0.15 pd=1.58 ps=1.58
 xinv_inl_p  in_late  in_buf   VDD    VDD    sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc_in_late  VSS      in_late  VSS    VSS    sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ slows the plate release both ways
 
 *---------------------------------------- input switch
 * A transmission gate has no overdrive near 0.9 V at ss_cold, so the switch is
