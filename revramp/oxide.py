@@ -5,8 +5,9 @@
 
 Every MOSFET of both capacitor sets and of the input and preset switches is
 followed through the cycle, and the largest |V_GS|, |V_GD| and |V_DS| are
-printed with the device that has them. Only nets of cap_set and switches are
-probed, so the bench holds with an extracted core.
+printed with the device that has them. With d held at 0 the upper level drives
+VO to the supply, as an input beyond the range does. Only nets of cap_set and
+switches are probed, so the bench holds with an extracted core.
 """
 
 import os
@@ -21,10 +22,10 @@ from . import convert, converter, ngspice, residue
 CELLS = {"cap_set": ("xseta", "xsetb"), "switches": ("xsw",)}
 LEVELS = {"low": converter.VREFN, "high": converter.VREFP}
 ACTIVE = "A"
-TRIM_CODE = convert.UNTRIMMED
+TRIM_CODE = convert.UNTRIMMED                   # the stress does not follow the trim, so no trim run
 RATING = 1.95                                   # V, highest V_GS and V_DS of the 1.8 V models
 MOSFET = re.compile(r"\bsky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?\b")
-SHOWN = 6
+SHOWN = 12
 
 
 #---------------------------------------- netlist reading
@@ -173,18 +174,22 @@ def main():
         rows += [(quantity, volts, device, at, level) for quantity, volts, device, at in stress(found, table)]
         print(f"vo_peak_{side}_v = {values['vo_peak']:.4f}")
 
-    # worst of each quantity, then the devices nearest the rating
+    # worst of each quantity
     for quantity in ("vgs", "vgd", "vds"):
         volts, device, at, level = max((volts, device, at, level) for kind, volts, device, at, level in rows if kind == quantity)
         print(f"{quantity}_max_v = {volts:.4f}")
         print(f"note: largest |{quantity.upper()}| {volts:.3f} V on {device}, VIN {level:.2f} V, {at:.1f} ns")
-    worst = sorted(rows, key=lambda row: -row[1])
-    for quantity, volts, device, at, level in worst[:SHOWN]:
-        print(f"note: {device} |{quantity.upper()}| {volts:.3f} V, VIN {level:.2f} V, {at:.1f} ns")
-    over = sorted({device for _, volts, device, _, _ in rows if volts > RATING})
+
+    # devices over the rating, worst first
+    over = {}
+    for quantity, volts, device, at, level in rows:
+        if volts > RATING and volts > over.get(device, (0,))[0]:
+            over[device] = (volts, quantity, at, level)
+    for device, (volts, quantity, at, level) in sorted(over.items(), key=lambda item: -item[1][0])[:SHOWN]:
+        print(f"note: over {RATING} V: {device} |{quantity.upper()}| {volts:.3f} V, VIN {level:.2f} V, {at:.1f} ns")
     print(f"devices_over_rating = {len(over)}")
     print(f"devices_followed = {len(found)}")
-    print(f"oxide_max_v = {worst[0][1]:.4f}")
+    print(f"oxide_max_v = {max(volts for _, volts, _, _, _ in rows):.4f}")
     return 0
 
 
