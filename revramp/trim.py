@@ -21,11 +21,11 @@ TRIM_CODES = 16
 # I2 follows I2(8) ((15 + code) / 23)^2, so the offset per code between two
 # codes grows with them and is taken relative to the tester's codes 0 and 8.
 # The window on that pair is -0.5 to -4 LSB a code. The corners give -1.9 to
-# -2.3 and a retuned I2 is meant to give about -1, so -0.5 leaves room for the
-# spread of the retuned circuit and for the 1/8 LSB a code that quantization
-# of the four codes can add, while a DAC that does not act lands far below it.
-# Beyond -4 the overshoot is nearly twice the design's, and half a trim step
-# would take 2 LSB of the code-error limit.
+# -2.3, and I2 may be retuned to about -1, so -0.5 leaves room for the spread
+# of a retuned circuit and for the 1/8 LSB a code that quantization of the
+# four codes can add, while a DAC that does not act gives nearly zero. Beyond
+# -4 the overshoot is nearly twice the design's, and half a trim step would
+# take 2 LSB of the code-error limit.
 TESTER_PAIR = (0, 8)
 SLOPE_WINDOW = (-4.0, -0.5)                     # LSB a code on the tester pair
 
