@@ -9,10 +9,12 @@ RTL       = rtl/revramp_logic.sv
 CONFIGS   = $(wildcard signoff/*.toml)
 LEVEL    ?= 0.9
 TRIM     ?= 8
+CORNER   ?= tt
+LEVELS   ?= 64
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl logic test signoff check convert crossings trim-room offset clean
+.PHONY: all rtl logic test signoff check convert sweep crossings trim-room offset clean
 
 all: rtl logic
 
@@ -69,6 +71,12 @@ offset: all
 	for corner in $(STUDY_CORNERS); do for sign in high low; do \
 	  signoff sim benches/studies.toml offset_$$sign --corner $$corner --out build/studies/offset_$${sign}_$$corner || exit 1; \
 	done; done
+
+#---------------------------------------- long DC sweep, outside CI
+# About 4 CPU minutes a conversion. WORKERS caps the parallel ngspice runs.
+sweep: rtl
+	SWEEP_LEVELS=$(LEVELS) $(if $(WORKERS),SWEEP_WORKERS=$(WORKERS)) \
+	  signoff sim benches/sweep.toml sweep --corner $(CORNER)
 
 clean:
 	rm -rf build
