@@ -158,8 +158,7 @@ bootstrapped on the opposite phase, returns the charge; the offset is below
 The summing switch injected -1 fC (about -2 mV). A half-size bootstrapped
 dummy takes it back. Stacked on VCM, that dummy would have put 2.4 V across its
 oxide while X sits at 0.2 V, so the switch and its dummy both stack on VREFN.
-The oxide of the TOV cascode still sees 1.9 to 2.0 V at ff_hot, which is not
-yet checked against the kit's rating.
+The oxide stress of the bootstrapped switches is taken up in note 4.8.
 
 4.4 Latch kickback raced the sample
 -----------------------------------
@@ -180,6 +179,43 @@ impedance of each pin, so the DAC span was 2 mV short (0.2% of converter
 gain). The ladder is now 250 kOhm (4 uA), which leaves 0.4 mV. The anticipation
 tap then recovers more slowly from the comparator's reference switch, which
 moves the handover margin by a few millivolts.
+
+4.7 The first sample after a reset had an empty bootstrap
+---------------------------------------------------------
+The input switch's bootstrap capacitor charges only while INSW is low, and
+INSW followed the sequencer's level, which is high in reset and in cycles 10,
+11 and 0. After a reset long enough for the charge to leak away, the first
+sample was taken with the capacitor unrefreshed. The convert bench could not
+show it, because its operating point puts the sequencer's outputs at half the
+supply. The powerup bench sets every bootstrap capacitor to zero by .ic, holds
+RST_N low for 3 us with the clock stopped, and converts 1.39 V (1.4 V reads
+1023 even when the sample is 23 mV high, only 1 LSB from its ideal code). At
+ss_cold VO stood 23.7 mV above VIN at the sampling edge and the code erred by
+9.24 LSB. INSW is now gated by the dok window, as the capacitor switches are,
+so the switch opens from each rising edge to tap 4 while its capacitor
+recharges and tracks for the last 51 ns before the sample. The bench then gave
+0.76, 2.24 and 2.24 LSB at ss_cold, tt and ff_hot (signoff sim of powerup at
+each corner, schematic). Conversions of 0.9 V and 1.35 V at tt and trim code 8
+read 509 and 974 before and after the change.
+
+4.8 Bootstrap plates swung below VSS
+------------------------------------
+The oxide bench follows |V_GS|, |V_GD| and |V_DS| of every device of the
+capacitor sets and switches over a residue cycle at 0.4 V and 1.4 V. It found
+2.42 to 2.47 V, against the 1.95 V at which the kit's 1.8 V models hold. When a
+bootstrapped switch closed, its bottom plate was released before the gate had
+charged, so the plate swung to -0.5 V, and the TOV and input cascodes saw
+2.37 V as the switch opened. The gates of the TOV, input and DZ switches now
+discharge into their bottom plates, every bottom plate stays on VSS for three
+gate delays after closing, and the summing and comparator switches reach
+VREFN through a separate device one delay later. A follower on VREFN drew
+current from the reference and moved the residue by 0.16 mV, and a smaller DZ
+capacitor moved it by 0.55 mV, so neither was kept. The worst device is now
+2.061, 2.012 and 2.104 V at tt, ss_cold and ff_hot (signoff sim of oxide at
+each corner, schematic): the DZ switch closing on b1 near VREFN, the
+comparator switch in the preset after VO has reached the supply, and inverter
+edges that overshoot the supply by up to 0.1 V. The residue at tt moved by
+less than 0.1 mV and the fine ramp ends 0.15 to 0.4 ns later.
 
 5. Simulation
 =============

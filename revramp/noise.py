@@ -15,7 +15,9 @@ each cycle weighs one third and the flicker, common to all cycles, weighs one.
 
 import math
 import os
+import re
 import sys
+from pathlib import Path
 
 import numpy
 
@@ -51,8 +53,22 @@ print t_i feedback
 """
 
 
+def core_net(path):
+    """A net inside revramp_core from its top, for the schematic or a flat extraction.
+
+    A flat extraction keeps the schematic's names with the hierarchy joined by
+    underscores (xcmp.xthr.hold becomes xcmp_xthr_hold).
+    """
+    flat = path.replace(".", "_")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist and re.search(rf"\b{flat}\b", Path(netlist).read_text(errors="replace"), re.I):
+        return f"xcore.{flat}"
+    return f"xcore.{path}"
+
+
 def noise_deck():
     """The core at the crossing: input reset and offset held, both inputs at VCM."""
+    hold, detector = core_net("xcmp.xthr.hold"), core_net("xcmp.xthr.det")
     return f"""* revramp comparator noise at the crossing bias
 {ngspice.header()}{ngspice.netlist()}
 vdd    vdd  0 {{vdd}}
@@ -69,14 +85,14 @@ xcore  vdd 0 vc vo vcm vant crst clk pr run 0 0 0 vdd ibpre ibthr ibcrs ibfin s 
 * The offset hold node keeps its reset value once CRST opens; the teraohm only
 * sets its operating point.
 vhold  hold_src 0 {converter.VCM}
-rhold  hold_src xcore.xcmp.xthr.hold 1e15
+rhold  hold_src {hold} 1e15
 .control
 op
-let held = v(xcore.xcmp.xthr.hold)
+let held = v({hold})
 set held_value = $&held
 alter vhold dc = $held_value
 alter vcrst dc = 0
-noise v(xcore.xcmp.xthr.det) vvc {ANALYSIS}
+noise v({detector}) vvc {ANALYSIS}
 setplot noise1
 wrdata density.txt inoise_spectrum
 .endc

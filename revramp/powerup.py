@@ -1,18 +1,19 @@
 #-------------------------------------------------------------------------------
 # powerup.py  first conversion after a held reset, bootstraps empty
 #-------------------------------------------------------------------------------
-"""The powerup bench: the first conversion after power-up.
+"""The powerup bench: the first sample after power-up.
 
 Every bootstrap capacitor of the macro starts empty, as after power-up or after
 a reset long enough for its charge to leak away. RST_N is then held low with
 the clock stopped, and the first conversion of an input near the top of the
-range follows at the production trim code. The deck is the convert bench's
-own, with its reset and everything after it moved later.
+range starts. The run ends just after the sampling edge, because the sample
+decides the code, and VO against VIN there is the figure. The deck is the
+convert bench's own, with its reset and everything after it moved later.
 """
 
 import sys
 
-from . import convert, converter, ngspice, trim
+from . import convert, converter, ngspice
 
 # A sample taken high at VREFP still reads 1023, only 1 LSB from its ideal code,
 # so the input lies about 10 LSB below VREFP.
@@ -20,7 +21,7 @@ LEVEL = 1.39
 HOLD = 3000.0                                               # ns, RST_N low
 FIRST_EDGE = convert.FIRST_EDGE + HOLD
 SAMPLE = FIRST_EDGE + 1.5 * convert.PERIOD                  # falling edge of cycle 0
-CODE_READ = convert.VALID_EDGE + 12
+STOP = SAMPLE + 2.0
 
 # bootstrap capacitors: (instance path, prefix of its nodes, node its bottom plate follows)
 BOOTSTRAPS = [("xadc.xstage.xsw", "in", "vin")]
@@ -73,37 +74,29 @@ def moved(deck, old, new, count=1):
 
 
 def powerup_deck(trim_code):
-    """The conversion deck with RST_N held low for HOLD before the first clock edge."""
+    """The conversion deck with RST_N held low for HOLD before the first clock edge, up to the sample."""
     deck = convert.conversion_deck(LEVEL, trim_code, extra=empty_bootstraps() + sample_measures())
+    deck = "\n".join(line for line in deck.splitlines()
+                     if not line.startswith((".meas tran valid_rise", ".meas tran code"))) + "\n"
 
     # RST_N falls at once, because the sequencer's outputs stay unknown until it does
     deck = moved(deck, "pwl(0 {vdd} 2n {vdd} 2.2n 0 12n 0 12.2n {vdd})",
                  f"pwl(0 {{vdd}} 0.2n {{vdd}} 0.4n 0 {HOLD + 12:.1f}n 0 {HOLD + 12.2:.1f}n {{vdd}})")
     deck = moved(deck, f"pulse(0 {{vdd}} {convert.FIRST_EDGE}n", f"pulse(0 {{vdd}} {FIRST_EDGE}n")
-    deck = moved(deck, f"at={CODE_READ:.3f}n", f"at={CODE_READ + HOLD:.3f}n", count=converter.BITS)
-    deck = moved(deck, f".tran 0.5n {convert.STOP:.3f}n", f".tran 0.5n {convert.STOP + HOLD:.3f}n")
+    deck = moved(deck, f".tran 0.5n {convert.STOP:.3f}n", f".tran 0.5n {STOP:.3f}n")
     return deck
 
 
 def main():
     folder = ngspice.work_folder("powerup")
 
-    # production trim, as the convert bench does it
-    points = [(f"tester_{level:.2f}V_code{code}", level, code) for code in convert.TESTER_CODES for level in convert.TESTER_LEVELS]
-    codes, cpu = convert.convert(points, folder)
-    trim_code, _, _ = trim.solve([(level, code, result) for (_, level, code), result in zip(points, codes)])
+    # the trim code does not reach the sample, so the untrimmed code serves
+    values, seconds = ngspice.run(powerup_deck(convert.UNTRIMMED), folder, "powerup", ["vdd_level", *FIGURES])
+    error = values["vo_sample"] - values["vin_sample"]
 
-    # first conversion after the held reset
-    values, seconds = ngspice.run(powerup_deck(trim_code), folder, "powerup",
-                                  ["valid_rise", "vdd_level", *convert.CODE_BITS, *FIGURES])
-    code = convert.code_of(dict(values, valid_rise=values["valid_rise"] - HOLD * 1e-9))
-
-    print(f"trim_code = {trim_code}")
     print(f"boot_v = {values['boot_top'] - values['boot_bottom']:.4f}")
-    print(f"sample_error_mv = {(values['vo_sample'] - values['vin_sample']) * 1e3:.2f}")
-    print(f"code = {code}")
-    print(f"code_error_lsb = {abs(converter.code_error(LEVEL, code)):.3f}")
-    print(f"cpu_s_per_conversion = {sum(cpu) / len(cpu):.1f}")
+    print(f"sample_offset_mv = {error * 1e3:.3f}")
+    print(f"sample_error_mv = {abs(error) * 1e3:.3f}")
     print(f"cpu_s_powerup = {seconds:.1f}")
     return 0
 
@@ -111,6 +104,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, trim.RecordError) as error:
+    except ngspice.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
