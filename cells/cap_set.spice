@@ -134,9 +134,13 @@ xm_tov_hd     tov_hold   TOV        tov_bot   VSS       sky130_fd_pr__nfet_01v8 
 xm_tov_go     tov_gate   tov_hold   tov_bot   VSS       sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58  ps=3.58
 
 *---------------------------------------- C1 to the references
-xm_dp         b1         dp_bar     VREFP     VDD       sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 1.9 ns with C1 at ss_cold
-xm_dn         b1         DN         VREFN     VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xm_dz         b1         dz_gate    VCM       VSS       sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+* The fine ramp draws about 2 uA through C1 and its DAC switch when the sample
+* is taken, so each switch's drop shifts its segment of the residue. The three
+* are wide enough to keep each drop below 1 mV and their differences a fraction
+* of an LSB.
+xm_dp         b1         dp_bar     VREFP     VDD       sky130_fd_pr__pfet_01v8 w=16  l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ about 0.4 kOhm at tt
+xm_dn         b1         DN         VREFN     VSS       sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ about 0.3 kOhm at tt
+xm_dz         b1         dz_gate    VCM       VSS       sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ bootstrapped, about 0.3 kOhm at tt
 
 * b1 settles on VCM through this switch, so its gate is stacked on VCM. Its
 * gate is discharged into the bottom plate, as the TOV gate is.
