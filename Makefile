@@ -5,6 +5,7 @@ PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 KIT_LIB   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL       = rtl/revramp_logic.sv
 CONFIGS   = $(wildcard signoff/*.toml)
 LEVEL    ?= 0.9
@@ -12,7 +13,7 @@ TRIM     ?= 8
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl logic test signoff check convert clean
+.PHONY: all rtl logic layout test signoff check convert clean
 
 all: rtl logic
 
@@ -35,11 +36,22 @@ build/logic/revramp_logic.json: flow/synth.ys $(RTL) build/logic/cells.lib
 build/logic/revramp_logic.spice: build/logic/revramp_logic.json revramp/gates.py
 	$(PYTHON) -m revramp.gates $< $(KIT_SPICE) $@
 
+#---------------------------------------- core layout
+layout: build/layout/revramp_core.gds
+
+# Magic goes on after a script error, so the recipe checks for the GDS itself.
+build/layout/revramp_core.gds: layout/revramp_core.tcl
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2>&1 < /dev/null
+	@grep -i "error" $(@D)/magic.log && exit 1 || true
+	test -s $@
+
 #---------------------------------------- checks
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

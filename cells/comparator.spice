@@ -9,8 +9,6 @@
 *---------------------------------------- preamplifier and detector
 xpre    VDD VSS VC VR OUTP OUTN IBTHR IBPRE preamp
 xthr    VDD VSS OUTP OUTN CMP IBTHR VCM CRST threshold
-cwire_vc VC VSS 5f $ wire estimate
-cwire_vr VR VSS 5f $ wire estimate
 
 *---------------------------------------- input reset
 xcrstbn CRSTB  CRST   VSS    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives the reset switch gate

@@ -18,8 +18,6 @@ xinv_n3        trim_n3     T3          VSS        VSS  sky130_fd_pr__nfet_01v8 w
 xr_ref         IREF        ref_gate    VSS  sky130_fd_pr__res_high_po w=1 l=213 $ 70 kOhm gives 0.18 V VDS at the mirror
 xref_cas       ref_gate    IREF        ref_mid    VSS  sky130_fd_pr__nfet_01v8 w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref           ref_mid     ref_gate    VSS        VSS  sky130_fd_pr__nfet_01v8 w=2     l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=46 mult=46   $ 0.11 uA units, weak inversion
-cwire_ref_gate ref_gate    VSS         20f $ wire estimate
-cwire_ref_mid  ref_mid     VSS         10f $ wire estimate
 
 *---------------------------------------- first DAC, 15 + code units
 xdac1_cas      mirror_gate IREF        dac1_mid   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.5   ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference cascode
@@ -41,11 +39,9 @@ xdac1_off2     dac1_gate2  trim_n2     VSS        VSS  sky130_fd_pr__nfet_01v8 w
 xdac1_on_n3    dac1_gate3  T3          ref_gate   VSS  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdac1_on_p3    dac1_gate3  trim_n3     ref_gate   VDD  sky130_fd_pr__pfet_01v8 w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdac1_off3     dac1_gate3  trim_n3     VSS        VSS  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-cwire_dac1_mid dac1_mid    VSS         10f $ wire estimate
 
 *---------------------------------------- PMOS diode, 23 units
 xmirror        mirror_gate mirror_gate VDD        VDD  sky130_fd_pr__pfet_01v8 w=2     l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=23 mult=23   $ same unit as the second DAC
-cwire_mirror_gate mirror_gate VSS         15f $ wire estimate
 
 *---------------------------------------- second DAC, 15 + code units
 xdac2_fixed        out_gate    mirror_gate VDD        VDD  sky130_fd_pr__pfet_01v8 w=2     l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15 mult=15   $ fixed part
@@ -71,7 +67,6 @@ xcb_source     cas_bias    mirror_gate VDD        VDD  sky130_fd_pr__pfet_01v8 w
 xcb_replica    cas_bias    cas_bias    cas_res    VSS  sky130_fd_pr__nfet_01v8 w=5.33  l=0.9   ad=1.55 as=1.55 pd=11.24 ps=11.24 $ density of the output cascode
 xr_cas         cas_res     VSS         VSS  sky130_fd_pr__res_high_po w=1 l=150 $ 2.5 uA x 50 kOhm is the VDS of the mirror
 xc_cas         cas_bias    VSS         sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
-cwire_cas_bias cas_bias    VSS         5f $ wire estimate
 
 *---------------------------------------- output diode and 6x mirror
 xdiode_cas     out_gate    cas_bias    diode_mid  VSS  sky130_fd_pr__nfet_01v8 w=5.33  l=0.9   ad=1.55 as=1.55 pd=11.24 ps=11.24 $ one sixth of the output cascode
@@ -79,8 +74,6 @@ xdiode         diode_mid   out_gate    VSS        VSS  sky130_fd_pr__nfet_01v8 w
 xout           out_mid     out_gate    VSS        VSS  sky130_fd_pr__nfet_01v8 w=8     l=1     ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12   $ 6 x the diode
 xout_cas       OUT         cas_gate    out_mid    VSS  sky130_fd_pr__nfet_01v8 w=32    l=0.9   ad=9.28 as=9.28 pd=64.58 ps=64.58 $ L = 0.9 for 10 MOhm at 0.4 V
 xc_out_gate    out_gate    VSS         sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF slows what is left of the gate kick
-cwire_out_gate out_gate    VSS         10f $ wire estimate
-cwire_out_mid  out_mid     VSS         6f $ wire estimate
 
 *---------------------------------------- cascode gate switch
 xsw_on         cas_gate    EN          cas_bias   VSS  sky130_fd_pr__nfet_01v8 w=16    l=0.15  ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, cas_bias is near VDD - VT at ss_cold
@@ -90,7 +83,6 @@ xsw_off        cas_gate    ENB         VSS        VSS  sky130_fd_pr__nfet_01v8 w
 xsw_share      precharge   EN          cas_gate   VSS  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw_fill       precharge   EN          VDD        VDD  sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_precharge   precharge   VSS         sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 0.7x the cascode gate
-cwire_cas_gate cas_gate    VSS         3f $ wire estimate
 
 *---------------------------------------- gate charge compensation
 * The output units give up channel charge as they enter saturation at turn-on.

@@ -101,6 +101,4 @@ xstbxp1  STBX     DONE     VDD      VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 xstbn    STB      STBX     VSS      VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 30 fF load, not timing critical
 xstbp    STB      STBX     VDD      VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 2x for balance
 
-cwire_active ACTIVE VSS 3f $ wire estimate
-cwire_set2b  SET2B  VSS 2f $ wire estimate
 .ends phase_latch

@@ -21,7 +21,6 @@ xloadn  OUTN   PBIAS  VDD    VDD sky130_fd_pr__pfet_01v8 w=30  l=6    ad=8.7   a
 *---------------------------------------- common-mode sense
 xsensep OUTP   VCMS   VSS        sky130_fd_pr__res_high_po w=0.35 l=19                         $ 20 kOhm sets gain near 8 and a 1.2 ns pole
 xsensen OUTN   VCMS   VSS        sky130_fd_pr__res_high_po w=0.35 l=19                         $ matches xsensep
-cwire_vcms VCMS VSS 2f $ wire estimate
 
 *---------------------------------------- common-mode feedback
 * The sensed level steers part of the tail, so the feedback devices add no
@@ -42,6 +41,4 @@ xsrcn   OUTN   PCM    VDD    VDD sky130_fd_pr__pfet_01v8 w=2   l=4    ad=0.58  a
 xclampp OUTP   OUTP   OUTN   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ short L for the lowest clamp voltage
 xclampn OUTN   OUTN   OUTP   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ matches xclampp
 
-cwire_outp OUTP VSS 3f $ wire estimate
-cwire_outn OUTN VSS 3f $ wire estimate
 .ends preamp

@@ -12,6 +12,4 @@ xcmp   VDD VSS VC VCM VANT e1 CRST IBPRE IBTHR cmp comparator
 xphase VDD VSS cmp CLKP PR RUN e1 e1b e2 e2b S STB Q1 Q2 phase_latch
 xi1    VDD VSS VO e1 e1b IBCRS coarse_source
 xi2    VDD VSS VO e2 e2b IBFIN T0 T1 T2 T3 fine_source
-cwire_e1 e1 VSS 10f     $ wire estimate, latch to both sources
-cwire_e2 e2 VSS 10f     $ wire estimate
 .ends revramp_core

@@ -9,7 +9,6 @@
 *---------------------------------------- reference
 xrefa   VCMO   VCMO   VSS    VSS sky130_fd_pr__nfet_01v8 w=4    l=0.45 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ reference unit, W/L 9 for weak inversion
 xrefb   VCMO   VCMO   VSS    VSS sky130_fd_pr__nfet_01v8 w=4    l=0.45 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ second unit, 2.5 uA each
-cwire_vcmo VCMO VSS 2f $ wire estimate
 
 *---------------------------------------- detector
 xdetn   DET    INN    VSS    VSS sky130_fd_pr__nfet_01v8 w=6    l=0.45 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ 1.5 reference units, 3.75 uA at balance
@@ -36,5 +35,4 @@ xinv2p  DETB   DET    VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  
 xinv3n  CMP    DETB   VSS    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives the phase latch input
 xinv3p  CMP    DETB   VDD    VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 2x for balance
 
-cwire_det DET VSS 1f $ wire estimate
 .ends threshold
