@@ -9,7 +9,7 @@ set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/lay
 file mkdir $out_dir
 cd $out_dir
 
-set finger_max  5.0
+set finger_max  10.0
 set track_pitch 0.76
 set track_width 0.44
 
@@ -87,8 +87,9 @@ mos xsrcn    p OUTN     PCM      VDD      2     4
 mos xclampp  n OUTP     OUTP     OUTN     1     0.15
 mos xclampn  n OUTN     OUTN     OUTP     1     0.15
 
-place n {xbias xtaila xtailb xpref dummy1 xinp xinn xinn xinp dummy2 xcmfba xcmfbb xcmfbc xcmfbd xrefa xrefb xclampp xclampn xsensep xsensen}
-place p {xpdiode xloadp xloadn xloadp xloadn xloadp xloadn xpcma xpcmb xsrcp xsrcn}
+place n {xbias xtaila xtailb xpref xcmfba xcmfbb xcmfbc xcmfbd xrefa xrefb xsensep xsensen
+    dummy1 xinp xinn xinn xinp dummy2 xclampp xclampn}
+place p {xpdiode xpcma xpcmb {at xsensep} xsrcp xsrcn xloadp xloadn xloadp xloadn xloadp xloadn}
 
 #---------------------------------------- threshold detector
 block xcmp/xthr {INP xcmp/OUTP INN xcmp/OUTN CMP cmp VCMO IBTHR VCM VCM CRST CRST}
@@ -111,7 +112,8 @@ mos xinv2p   p DETB     DET      VDD      0.84  0.15
 mos xinv3n   n CMP      DETB     VSS      1     0.15
 mos xinv3p   p CMP      DETB     VDD      2     0.15
 
-place n {xrefa xrefb xdetn xdetp xdetn xdetp}
+place n {xhold xcorp xcorn xdetp xdetn xdetp xdetn xholdn xinv2n xinv3n xctail xcrstbn xrefa xrefb}
+place p {{at xdetp} xmirin xmirout xholdp xinv2p xinv3p xcrstbp}
 
 #---------------------------------------- comparator switches and select
 block xcmp {ANT e1 CMP cmp VC VC VCM VCM VANT VANT CRST CRST IBPRE IBPRE IBTHR IBTHR}
@@ -417,23 +419,32 @@ proc element_width {key unit} {
     }
 }
 
+set first_x [dict create]
+
 proc put {row key unit} {
     set x [dict get $::cursor $row]
+    if {![dict exists $::first_x $key]} { dict set ::first_x $key $x }
     dict lappend ::elements $row [list $key $unit $x]
     dict set ::cursor $row [grid [expr {$x + [element_width $key $unit]}]]
 }
 
-set blocks {xcmp/xpre xcmp/xthr xcmp xphase xi1 xi2}
+set blocks {xcmp xcmp/xpre xcmp/xthr xphase xi1 xi2}
 
+set block_x0 [dict create]
 foreach name $blocks {
     set start [expr {max([dict get $cursor n], [dict get $cursor p]) + 2.0}]
+    dict set block_x0 $name $start
     dict set cursor n $start
     dict set cursor p $start
     foreach item $order {
         lassign $item owner row items
         if {$owner ne $name} continue
         foreach entry $items {
-            if {[lindex $entry 0] eq "spread"} {
+            if {[lindex $entry 0] eq "at"} {
+                # line up with a device already placed in the other row
+                set x [dict get $::first_x $name/[lindex $entry 1]]
+                dict set cursor $row [expr {max([dict get $cursor $row], $x)}]
+            } elseif {[lindex $entry 0] eq "spread"} {
                 set keys [lmap local [lrange $entry 1 end] {string cat $name / $local}]
                 foreach pick [spread [lsort -unique $keys]] { put $row {*}$pick }
             } elseif {[string index $entry end] eq "*"} {
@@ -497,7 +508,15 @@ proc device_cell {generator args} {
     set key [list $generator {*}$args]
     if {$::dry} { return "" }
     if {![dict exists $::cells $key]} {
-        dict set ::cells $key [magic::gencell_makecell sky130::$generator {*}$args]
+        # The generator names cells by a short hash, which can repeat, so each
+        # cell is renamed after its own parameters.
+        set made [magic::gencell_makecell sky130::$generator {*}$args]
+        set kind [dict get {sky130_fd_pr__nfet_01v8 nfet sky130_fd_pr__pfet_01v8 pfet
+            sky130_fd_pr__res_high_po_0p35 res sky130_fd_pr__cap_mim_m3_1 mim} $generator]
+        set size [dict filter $args key w l nf]
+        set name [string map {. p} "revramp_core_${kind}_[join [dict values $size] _]"]
+        cellname rename $made $name
+        dict set ::cells $key $name
     }
     return [dict get $::cells $key]
 }
@@ -539,6 +558,13 @@ proc draw_mos {key unit x0} {
     set xn  [expr {$x00 + $nf * $pitch}]
     set xd  [expr {$xn + 0.55}]
     set xc  [expr {$x00 + $nf * $pitch / 2.0}]
+
+    # Devices hang from the channel side of the row, which keeps the drain and
+    # gate wires short, and the rail is reached from wherever the source is.
+    set base $::row_y
+    set lift [grid [expr {$::row_top - 0.55 - $fw}]]
+    set ::row_y [expr {$base + $::row_dir * $lift}]
+    set rail_y [expr {$::rail_y - $lift}]
 
     set model [expr {$kind eq "n" ? "nfet_01v8" : "pfet_01v8"}]
     set contacts [expr {$kind eq "n" ? "topc 1 botc 0" : "topc 0 botc 1"}]
@@ -592,8 +618,8 @@ proc draw_mos {key unit x0} {
 
     # source
     if {$s eq $rail} {
-        lbox metal2 [expr {$xs - 0.14}] $::rail_y [expr {$xs + 0.14}] -0.18
-        via via1 $xs [Y $::rail_y]
+        lbox metal2 [expr {$xs - 0.14}] $rail_y [expr {$xs + 0.14}] -0.18
+        via via1 $xs [Y $rail_y]
     } else {
         terminal $s $xs -0.37 metal2
     }
@@ -604,6 +630,7 @@ proc draw_mos {key unit x0} {
         via via1 $xg [Y [expr {$fw + 0.33}]]
         terminal $g $xg [expr {$fw + 0.33}] metal2
     }
+    set ::row_y $base
 }
 
 # A terminal reaches the channel: on metal2 from the NMOS row, through a
@@ -718,10 +745,15 @@ set top_p [row_top p]
 
 proc draw_row {row y dir} {
     set ::row $row
+    set ::row_top [expr {$row eq "n" ? $::top_n : $::top_p}]
     set ::row_y $y
     set ::row_dir $dir
     foreach element [dict get $::elements $row] {
         lassign $element key unit x0
+        set owner [dict get $::device($key) block]
+        if {$row eq "p" && [dict exists $::p_row_of $owner]} {
+            set ::row_y [dict get $::p_row_of $owner]
+        }
         switch [dict get $::device($key) kind] {
             n - p { draw_mos $key $unit $x0 }
             r     { draw_res $key $x0 }
@@ -735,6 +767,10 @@ proc draw_row {row y dir} {
 # Channel
 #===============================================================================
 # Tracks are given to nets from left to right, each on the lowest free track.
+# The comparator's high-impedance nets keep the tracks on either side empty,
+# which takes most of the coupling off them.
+set quiet {xcmp/xthr/DET}
+
 proc plan_tracks {stubs} {
     set spans [dict create]
     foreach s $stubs {
@@ -752,12 +788,19 @@ proc plan_tracks {stubs} {
     foreach start [lsort -real -index 0 $starts] {
         set net [lindex $start 1]
         lassign [dict get $spans $net] lo hi
+        set reach [expr {$net in $::quiet ? 1 : 0}]
         set track -1
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + 1.0 < $lo} { set track $t; break }
+        for {set t $reach} {$track < 0} {incr t} {
+            set free 1
+            for {set u [expr {$t - $reach}]} {$u <= $t + $reach} {incr u} {
+                while {[llength $ends] <= $u} { lappend ends -1e9 }
+                if {[lindex $ends $u] + 1.0 >= $lo} { set free 0 }
+            }
+            if {$free} { set track $t }
         }
-        if {$track < 0} { set track [llength $ends]; lappend ends 0 }
-        lset ends $track $hi
+        for {set u [expr {$track - $reach}]} {$u <= $track + $reach} {incr u} {
+            lset ends $u [expr {max([lindex $ends $u], $hi)}]
+        }
         dict set tracks $net [list $track $lo $hi]
     }
     return [list $tracks [llength $ends]]
@@ -765,20 +808,35 @@ proc plan_tracks {stubs} {
 
 # The PMOS row sits above the channel, whose height is known only once the
 # terminals are, so a dry run of both rows comes first.
+set p_row_of [dict create]
 set dry 1
 draw_row n 0.0 1
 draw_row p 0.0 -1
 set dry 0
 lassign [plan_tracks $stubs] tracks track_count
 set channel_y0 [expr {$top_n + 0.8}]
-set channel_y1 [expr {$channel_y0 + ($track_count - 1) * $track_pitch}]
-set p_row_y    [grid [expr {$channel_y1 + 0.8 + $top_p}]]
+
+proc track_y {track} { return [expr {$::channel_y0 + $track * $::track_pitch}] }
+
+# Each block's PMOS row sits just above the highest track that passes it
+set x_end [expr {max([dict get $cursor n], [dict get $cursor p]) + 1.0}]
+set block_x1 [dict create]
+foreach name $blocks next [lrange $blocks 1 end] {
+    set x1 [expr {$next eq "" ? $x_end : [dict get $block_x0 $next] - 1.0}]
+    dict set block_x1 $name $x1
+    set top 0
+    dict for {net info} $tracks {
+        lassign $info track lo hi
+        if {$hi + 1.5 > [dict get $block_x0 $name] - 1.0 && $lo - 1.5 < $x1} {
+            set top [expr {max($top, $track)}]
+        }
+    }
+    dict set p_row_of $name [grid [expr {[track_y $top] + 0.8 + $top_p}]]
+}
 
 set stubs {}
 draw_row n 0.0 1
-draw_row p $p_row_y -1
-
-proc track_y {track} { return [expr {$::channel_y0 + $track * $::track_pitch}] }
+draw_row p 0.0 -1
 
 dict for {net info} $tracks {
     lassign $info track lo hi
@@ -803,21 +861,33 @@ foreach s $stubs {
 #===============================================================================
 # Rails and well
 #===============================================================================
-set x_end [expr {max([dict get $cursor n], [dict get $cursor p]) + 1.0}]
-
-proc rail {y tap diff contact} {
-    paint_box metal1 -1.0 [expr {$y - 0.5}] $::x_end [expr {$y + 0.5}]
-    paint_box $diff -0.8 [expr {$y - 0.25}] [expr {$::x_end - 0.2}] [expr {$y + 0.25}]
-    paint_box locali -0.8 [expr {$y - 0.17}] [expr {$::x_end - 0.2}] [expr {$y + 0.17}]
-    paint_box $contact -0.68 [expr {$y - 0.085}] [expr {$::x_end - 0.32}] [expr {$y + 0.085}]
-    paint_box viali -0.68 [expr {$y - 0.085}] [expr {$::x_end - 0.32}] [expr {$y + 0.085}]
+proc rail {y x1 x2 diff contact} {
+    paint_box metal1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
+    paint_box $diff [expr {$x1 + 0.2}] [expr {$y - 0.25}] [expr {$x2 - 0.2}] [expr {$y + 0.25}]
+    paint_box locali [expr {$x1 + 0.2}] [expr {$y - 0.17}] [expr {$x2 - 0.2}] [expr {$y + 0.17}]
+    paint_box $contact [expr {$x1 + 0.32}] [expr {$y - 0.085}] [expr {$x2 - 0.32}] [expr {$y + 0.085}]
+    paint_box viali [expr {$x1 + 0.32}] [expr {$y - 0.085}] [expr {$x2 - 0.32}] [expr {$y + 0.085}]
 }
 
-set row_y 0.0;      set row_dir 1
-rail [Y $rail_y] VSS psd psc
-set row_y $p_row_y; set row_dir -1
-rail [Y $rail_y] VDD nsd nsc
-paint_box nwell -1.5 [Y -2.3] [expr {$x_end + 0.5}] [Y [expr {$top_p + 0.4}]]
+set row_y 0.0; set row_dir 1
+rail [Y $rail_y] -1.0 $x_end psd psc
+
+# VDD rail and well in steps, one for each block, joined in the gaps
+set row_dir -1
+set previous ""
+foreach name $blocks {
+    set row_y [dict get $p_row_of $name]
+    set x0 [expr {[dict get $block_x0 $name] - 1.0}]
+    set x1 [dict get $block_x1 $name]
+    rail [Y $rail_y] $x0 $x1 nsd nsc
+    paint_box nwell [expr {$x0 - 0.5}] [Y -2.3] [expr {$x1 + 0.5}] [Y [expr {$top_p + 0.4}]]
+    if {$previous ne ""} {
+        paint_box metal1 [expr {$x0 - 1.0}] [Y $rail_y] $x0 $previous
+        paint_box metal1 [expr {$x0 - 1.0}] [expr {$previous - 0.5}] $x0 [expr {$previous + 0.5}]
+    }
+    set previous [Y $rail_y]
+}
+set p_row_y [dict get $p_row_of [lindex $blocks 0]]
 
 #===============================================================================
 # Ports
@@ -828,7 +898,7 @@ foreach port $ports {
     incr index
     switch $port {
         VSS { set layer metal1; set x 0.0; set y $rail_y }
-        VDD { set layer metal1; set x 0.0; set y [expr {$p_row_y - $rail_y}] }
+        VDD { set layer metal1; set x [dict get $block_x0 [lindex $blocks 0]]; set y [expr {$p_row_y - $rail_y}] }
         default {
             lassign [dict get $tracks $port] track lo hi
             set layer metal3; set x $lo; set y [track_y $track]
@@ -840,7 +910,7 @@ foreach port $ports {
 }
 
 select top cell
-puts "revramp_core: top_n $top_n top_p $top_p channel $channel_y0 $channel_y1 p_row $p_row_y"
+puts "revramp_core: PMOS rows $p_row_of"
 puts "revramp_core: [llength $stubs] terminals, $track_count tracks, box [lmap v [box values] {expr {$v / 200.0}}] um"
 writeall force
 gds write revramp_core.gds
