@@ -72,8 +72,8 @@ mos dummy1   n VSS      VSS      VSS      4     0.4
 mos dummy2   n VSS      VSS      VSS      4     0.4
 mos xloadp   p OUTP     PBIAS    VDD      30    6     1 3
 mos xloadn   p OUTN     PBIAS    VDD      30    6     1 3
-res xsensep    OUTP     VCMS              0.35  19    2
-res xsensen    OUTN     VCMS              0.35  19    2
+res xsensep    OUTP     VCMS              0.35  19    4
+res xsensen    OUTN     VCMS              0.35  19    4
 mos xcmfba   n TAIL     VCMS     VSS      4     0.45
 mos xcmfbb   n TAIL     VCMS     VSS      4     0.45
 mos xcmfbc   n TAIL     VCMS     VSS      4     0.45
@@ -112,7 +112,7 @@ mos xinv2p   p DETB     DET      VDD      0.84  0.15
 mos xinv3n   n CMP      DETB     VSS      1     0.15
 mos xinv3p   p CMP      DETB     VDD      2     0.15
 
-place n {xhold xcorp xcorn xdetp xdetn xdetp xdetn xholdn xinv2n xinv3n xctail xcrstbn xrefa xrefb}
+place n {xcorp xcorn xdetp xdetn xdetp xdetn xholdn xinv2n xinv3n xhold xctail xcrstbn xrefa xrefb}
 place p {{at xdetp} xmirin xmirout xholdp xinv2p xinv3p xcrstbp}
 
 #---------------------------------------- comparator switches and select
@@ -222,6 +222,9 @@ mos xstbxp0  p STBX     PRB      VDD      0.84  0.15
 mos xstbxp1  p STBX     DONE     VDD      0.84  0.15
 mos xstbn    n STB      STBX     VSS      1     0.15
 mos xstbp    p STB      STBX     VDD      2     0.15
+
+place n {xcmpbn xset1n1 xset1n0 xq1n1 xq1n0 xset2n2 xset2n1 xset2n0 xq2n1 xq2n0}
+place p {xcmpbp xset1p0 xset1p1 xq1p0 xq1p1 xset2p0 xset2p1 xset2p2 xq2p0 xq2p1}
 
 #---------------------------------------- coarse ramp source
 block xi1 {OUT VO EN e1 ENB e1b IREF IBCRS}
@@ -771,6 +774,10 @@ proc draw_row {row y dir} {
 # which takes most of the coupling off them.
 set quiet {xcmp/xthr/DET}
 
+# The comparator's slow nets take the tracks next to the NMOS row first, which
+# shortens the most of their wires.
+set first {xcmp/xthr/DET xcmp/OUTP xcmp/OUTN cmp xcmp/xthr/DETB}
+
 proc plan_tracks {stubs} {
     set spans [dict create]
     foreach s $stubs {
@@ -782,28 +789,35 @@ proc plan_tracks {stubs} {
             dict set spans $net [list $x $x]
         }
     }
-    set ends {}
+    set order [lmap start [lsort -real -index 0 [lmap net [dict keys $spans] {
+        list [lindex [dict get $spans $net] 0] $net}]] {lindex $start 1}]
+    set order [concat [lmap net $::first {expr {[dict exists $spans $net] ? $net : [continue]}}] \
+        [lmap net $order {expr {$net in $::first ? [continue] : $net}}]]
+
+    set taken [dict create]
     set tracks [dict create]
-    set starts [lmap net [dict keys $spans] {list [lindex [dict get $spans $net] 0] $net}]
-    foreach start [lsort -real -index 0 $starts] {
-        set net [lindex $start 1]
+    set count 0
+    foreach net $order {
         lassign [dict get $spans $net] lo hi
         set reach [expr {$net in $::quiet ? 1 : 0}]
-        set track -1
-        for {set t $reach} {$track < 0} {incr t} {
+        for {set track $reach} {1} {incr track} {
             set free 1
-            for {set u [expr {$t - $reach}]} {$u <= $t + $reach} {incr u} {
-                while {[llength $ends] <= $u} { lappend ends -1e9 }
-                if {[lindex $ends $u] + 1.0 >= $lo} { set free 0 }
+            for {set u [expr {$track - $reach}]} {$u <= $track + $reach} {incr u} {
+                if {![dict exists $taken $u]} continue
+                foreach span [dict get $taken $u] {
+                    lassign $span a b
+                    if {$a < $hi + 1.0 && $b > $lo - 1.0} { set free 0 }
+                }
             }
-            if {$free} { set track $t }
+            if {$free} break
         }
         for {set u [expr {$track - $reach}]} {$u <= $track + $reach} {incr u} {
-            lset ends $u [expr {max([lindex $ends $u], $hi)}]
+            dict lappend taken $u [list $lo $hi]
         }
         dict set tracks $net [list $track $lo $hi]
+        set count [expr {max($count, $track + $reach + 1)}]
     }
-    return [list $tracks [llength $ends]]
+    return [list $tracks $count]
 }
 
 # The PMOS row sits above the channel, whose height is known only once the
