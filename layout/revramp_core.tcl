@@ -62,34 +62,34 @@ proc place {row items} {
 #---------------------------------------- preamplifier
 block xcmp/xpre {INP VC INN xcmp/VR OUTP xcmp/OUTP OUTN xcmp/OUTN VCMO IBTHR IBPRE IBPRE}
 mos xbias    n IBPRE    IBPRE    VSS      8     0.5
-mos xtaila   n TAIL     IBPRE    VSS      24    0.5
-mos xtailb   n TAIL     IBPRE    VSS      24    0.5
+mos xtaila   n TAIL     IBPRE    VSS      24    0.5   4
+mos xtailb   n TAIL     IBPRE    VSS      24    0.5   4
 mos xpref    n PBIAS    IBPRE    VSS      8     0.5
 mos xpdiode  p PBIAS    PBIAS    VDD      8     6
-mos xinp     n OUTN     INP      TAIL     32    0.4   1 2
-mos xinn     n OUTP     INN      TAIL     32    0.4   1 2
-mos dummy1   n VSS      VSS      VSS      4     0.4
-mos dummy2   n VSS      VSS      VSS      4     0.4
-mos xloadp   p OUTP     PBIAS    VDD      30    6     1 3
-mos xloadn   p OUTN     PBIAS    VDD      30    6     1 3
-res xsensep    OUTP     VCMS              0.35  19    4
-res xsensen    OUTN     VCMS              0.35  19    4
-mos xcmfba   n TAIL     VCMS     VSS      4     0.45
-mos xcmfbb   n TAIL     VCMS     VSS      4     0.45
-mos xcmfbc   n TAIL     VCMS     VSS      4     0.45
-mos xcmfbd   n TAIL     VCMS     VSS      4     0.45
+mos xinp     n OUTN     INP      TAIL     32    0.18  4
+mos xinn     n OUTP     INN      TAIL     32    0.18  4
+mos dummy1   n VSS      VSS      VSS      8     0.18
+mos dummy2   n VSS      VSS      VSS      8     0.18
+mos xloadp   p OUTP     PBIAS    VDD      30    6     4
+mos xloadn   p OUTN     PBIAS    VDD      30    6     4
+res xsensep    OUTP     VCMS              1.40  19    3
+res xsensen    OUTN     VCMS              1.40  19    3
+mos xcmfba   n TAIL     VCMS     VSS      4     0.45  4
+mos xcmfbb   n TAIL     VCMS     VSS      4     0.45  4
+mos xcmfbc   n TAIL     VCMS     VSS      4     0.45  4
+mos xcmfbd   n TAIL     VCMS     VSS      4     0.45  4
 mos xrefa    n PCM      VCMO     VSS      4     0.45
 mos xrefb    n PCM      VCMO     VSS      4     0.45
 mos xpcma    p PCM      PCM      VDD      2     4
 mos xpcmb    p PCM      PCM      VDD      2     4
-mos xsrcp    p OUTP     PCM      VDD      2     4
-mos xsrcn    p OUTN     PCM      VDD      2     4
-mos xclampp  n OUTP     OUTP     OUTN     1     0.15
-mos xclampn  n OUTN     OUTN     OUTP     1     0.15
+mos xsrcp    p OUTP     PCM      VDD      2     4     4
+mos xsrcn    p OUTN     PCM      VDD      2     4     4
+mos xclampp  n OUTP     OUTP     OUTN     1     0.15  4
+mos xclampn  n OUTN     OUTN     OUTP     1     0.15  4
 
-place n {xbias xtaila xtailb xpref xcmfba xcmfbb xcmfbc xcmfbd xrefa xrefb xsensep xsensen
-    dummy1 xinp xinn xinn xinp dummy2 xclampp xclampn}
-place p {xpdiode xpcma xpcmb {at xsensep} xsrcp xsrcn xloadp xloadn xloadp xloadn xloadp xloadn}
+place n {xbias xtaila* xtailb* xpref xcmfba* xcmfbb* xcmfbc* xcmfbd* xrefa xrefb xsensep xsensen
+    dummy1 xinp xinn xinn xinp xinp xinn xinn xinp dummy2 {spread xclampp xclampn}}
+place p {xpdiode xpcma xpcmb {at xsensep} {spread xsrcp xsrcn} {spread xloadp xloadn}}
 
 #---------------------------------------- threshold detector
 block xcmp/xthr {INP xcmp/OUTP INN xcmp/OUTN CMP cmp VCMO IBTHR VCM VCM CRST CRST}
@@ -106,13 +106,13 @@ mos xholdp   p HOLD     CRSTB    DET      1.5   0.15
 cap xhold      HOLD     VSS               2.6   2.6
 mos xcorp    n INP      HOLD     CTAIL    0.42  2
 mos xcorn    n INN      VCM      CTAIL    0.42  2
-mos xctail   n CTAIL    VCMO     VSS      4.4   0.45
+mos xctail   n CTAIL    VCMO     VSS      4.4   0.45  4
 mos xinv2n   n DETB     DET      VSS      0.42  0.15
 mos xinv2p   p DETB     DET      VDD      0.84  0.15
 mos xinv3n   n CMP      DETB     VSS      1     0.15
 mos xinv3p   p CMP      DETB     VDD      2     0.15
 
-place n {xcorp xcorn xdetp xdetn xdetp xdetn xholdn xinv2n xinv3n xhold xctail xcrstbn xrefa xrefb}
+place n {xcorp xcorn xdetp xdetn xdetp xdetn xholdn xinv2n xinv3n xhold xctail* xcrstbn xrefa xrefb}
 place p {{at xdetp} xmirin xmirout xholdp xinv2p xinv3p xcrstbp}
 
 #---------------------------------------- comparator switches and select
@@ -336,31 +336,34 @@ proc fingers {width} {
     return $count
 }
 
-proc mos_elements {dev} {
+# A unit is what the placement order names: one copy of an M device (or a
+# group of copies), or one of the UNITS a device is split into.
+proc mos_units {dev} {
     dict with dev {}
-    set copies [expr {$m > 1 ? $m : $units}]
-    set unit_width [expr {$w * $m / double($copies)}]
-    set elements {}
-    if {$m > 1} {
+    set units_out {}
+    if {$l < 0.26} {
+        # Short gates have their poly contacts on alternate sides once there
+        # is more than one finger, so each finger is drawn on its own.
+        set copies [expr {$m > 1 ? $m : $units}]
+        set unit_width [expr {$w * $m / double($copies)}]
+        set count [fingers $unit_width]
+        set finger [list [grid [expr {$unit_width / $count}]] 1]
+        for {set copy 0} {$copy < $copies} {incr copy} {
+            lappend units_out [lrepeat $count $finger]
+        }
+    } elseif {$m > 1} {
         set split [fingers $w]
         for {set done 0} {$done < $m} {incr done $group} {
             set count [expr {min($group, $m - $done)}]
-            lappend elements [list [grid [expr {$w / $split}]] [expr {$count * $split}]]
-        }
-    } elseif {$l < 0.26} {
-        # Short gates have their poly contacts on alternate sides once there
-        # is more than one finger, so each finger is drawn on its own.
-        set count [fingers $unit_width]
-        for {set copy 0} {$copy < $copies * $count} {incr copy} {
-            lappend elements [list [grid [expr {$unit_width / $count}]] 1]
+            lappend units_out [list [list [grid [expr {$w / $split}]] [expr {$count * $split}]]]
         }
     } else {
-        set count [fingers $unit_width]
-        for {set copy 0} {$copy < $copies} {incr copy} {
-            lappend elements [list [grid [expr {$unit_width / $count}]] $count]
+        set count [fingers [expr {$w / double($units)}]]
+        for {set copy 0} {$copy < $units} {incr copy} {
+            lappend units_out [list [list [grid [expr {$w / $units / $count}]] $count]]
         }
     }
-    return $elements
+    return $units_out
 }
 
 set queue [dict create]
@@ -369,8 +372,8 @@ foreach dev $devices {
     set ::device($key) $dev
     lappend ::dev_order $key
     switch [dict get $dev kind] {
-        n - p   { dict set queue $key [mos_elements $dev] }
-        default { dict set queue $key [list {}] }
+        n - p   { dict set queue $key [mos_units $dev] }
+        default { dict set queue $key [list [list {}]] }
     }
 }
 
@@ -424,6 +427,10 @@ proc element_width {key unit} {
 
 set first_x [dict create]
 
+proc put_unit {row key unit} {
+    foreach element $unit { put $row $key $element }
+}
+
 proc put {row key unit} {
     set x [dict get $::cursor $row]
     if {![dict exists $::first_x $key]} { dict set ::first_x $key $x }
@@ -449,19 +456,19 @@ foreach name $blocks {
                 dict set cursor $row [expr {max([dict get $cursor $row], $x)}]
             } elseif {[lindex $entry 0] eq "spread"} {
                 set keys [lmap local [lrange $entry 1 end] {string cat $name / $local}]
-                foreach pick [spread [lsort -unique $keys]] { put $row {*}$pick }
+                foreach pick [spread [lsort -unique $keys]] { put_unit $row {*}$pick }
             } elseif {[string index $entry end] eq "*"} {
                 set key $name/[string range $entry 0 end-1]
-                while {[llength [dict get $queue $key]]} { put $row {*}[take $key] }
+                while {[llength [dict get $queue $key]]} { put_unit $row {*}[take $key] }
             } else {
-                put $row {*}[take $name/$entry]
+                put_unit $row {*}[take $name/$entry]
             }
         }
     }
     # Units not named above follow in table order
     foreach key $dev_order {
         if {[dict get $device($key) block] ne $name} continue
-        while {[llength [dict get $queue $key]]} { put [row_of $key] {*}[take $key] }
+        while {[llength [dict get $queue $key]]} { put_unit [row_of $key] {*}[take $key] }
     }
 }
 
