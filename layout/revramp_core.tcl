@@ -66,8 +66,14 @@ mos xtaila   n TAIL     IBPRE    VSS      24    0.5   4
 mos xtailb   n TAIL     IBPRE    VSS      24    0.5   4
 mos xpref    n PBIAS    IBPRE    VSS      8     0.5
 mos xpdiode  p PBIAS    PBIAS    VDD      8     6
-mos xinp     n OUTN     INP      TAIL     32    0.18  4
-mos xinn     n OUTP     INN      TAIL     32    0.18  4
+mos xinp1    n OUTN     INP      TAIL     32    0.18
+mos xinp2    n OUTN     INP      TAIL     32    0.18
+mos xinp3    n OUTN     INP      TAIL     32    0.18
+mos xinp4    n OUTN     INP      TAIL     32    0.18
+mos xinn1    n OUTP     INN      TAIL     32    0.18
+mos xinn2    n OUTP     INN      TAIL     32    0.18
+mos xinn3    n OUTP     INN      TAIL     32    0.18
+mos xinn4    n OUTP     INN      TAIL     32    0.18
 mos dummy1   n VSS      VSS      VSS      8     0.18
 mos dummy2   n VSS      VSS      VSS      8     0.18
 mos xloadp   p OUTP     PBIAS    VDD      30    6     4
@@ -88,7 +94,7 @@ mos xclampp  n OUTP     OUTP     OUTN     1     0.15  4
 mos xclampn  n OUTN     OUTN     OUTP     1     0.15  4
 
 place n {xbias xtaila* xtailb* xpref xcmfba* xcmfbb* xcmfbc* xcmfbd* xrefa xrefb xsensep xsensen
-    dummy1 xinp xinn xinn xinp xinp xinn xinn xinp dummy2 {spread xclampp xclampn}}
+    dummy1 xinp1 xinn1 xinn2 xinp2 xinp3 xinn3 xinn4 xinp4 dummy2 {spread xclampp xclampn}}
 place p {xpdiode xpcma xpcmb {at xsensep} {spread xsrcp xsrcn} {spread xloadp xloadn}}
 
 #---------------------------------------- threshold detector
@@ -931,7 +937,6 @@ foreach port $ports {
 }
 
 select top cell
-puts "revramp_core: PMOS rows $p_row_of"
 puts "revramp_core: [llength $stubs] terminals, $track_count tracks, box [lmap v [box values] {expr {$v / 200.0}}] um"
 writeall force
 gds write revramp_core.gds
