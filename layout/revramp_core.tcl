@@ -415,8 +415,13 @@ proc row_of {key} {
 #===============================================================================
 # Placement
 #===============================================================================
-set elements {n {} p {}}
-set cursor   {n 0.0 p 0.0}
+# Each band is an NMOS row, a channel and a PMOS row. The comparator, the
+# phase latch and the coarse source share the lower band, so CMP stays short,
+# and the fine source has the upper band to itself.
+set bands {
+    {xcmp xcmp/xpre xcmp/xthr xphase xi1}
+    {xi2}
+}
 
 proc element_width {key unit} {
     set dev $::device($key)
@@ -444,38 +449,45 @@ proc put {row key unit} {
     dict set ::cursor $row [grid [expr {$x + [element_width $key $unit]}]]
 }
 
-set blocks {xcmp xcmp/xpre xcmp/xthr xphase xi1 xi2}
-
 set block_x0 [dict create]
-foreach name $blocks {
-    set start [expr {max([dict get $cursor n], [dict get $cursor p]) + 2.0}]
-    dict set block_x0 $name $start
-    dict set cursor n $start
-    dict set cursor p $start
-    foreach item $order {
-        lassign $item owner row items
-        if {$owner ne $name} continue
-        foreach entry $items {
-            if {[lindex $entry 0] eq "at"} {
-                # line up with a device already placed in the other row
-                set x [dict get $::first_x $name/[lindex $entry 1]]
-                dict set cursor $row [expr {max([dict get $cursor $row], $x)}]
-            } elseif {[lindex $entry 0] eq "spread"} {
-                set keys [lmap local [lrange $entry 1 end] {string cat $name / $local}]
-                foreach pick [spread [lsort -unique $keys]] { put_unit $row {*}$pick }
-            } elseif {[string index $entry end] eq "*"} {
-                set key $name/[string range $entry 0 end-1]
-                while {[llength [dict get $queue $key]]} { put_unit $row {*}[take $key] }
-            } else {
-                put_unit $row {*}[take $name/$entry]
+set band_elements {}
+set band_end {}
+
+foreach band $bands {
+    set elements {n {} p {}}
+    set cursor   {n 0.0 p 0.0}
+    foreach name $band {
+        set start [expr {max([dict get $cursor n], [dict get $cursor p]) + 2.0}]
+        dict set block_x0 $name $start
+        dict set cursor n $start
+        dict set cursor p $start
+        foreach item $order {
+            lassign $item owner row items
+            if {$owner ne $name} continue
+            foreach entry $items {
+                if {[lindex $entry 0] eq "at"} {
+                    # line up with a device already placed in the other row
+                    set x [dict get $::first_x $name/[lindex $entry 1]]
+                    dict set cursor $row [expr {max([dict get $cursor $row], $x)}]
+                } elseif {[lindex $entry 0] eq "spread"} {
+                    set keys [lmap local [lrange $entry 1 end] {string cat $name / $local}]
+                    foreach pick [spread [lsort -unique $keys]] { put_unit $row {*}$pick }
+                } elseif {[string index $entry end] eq "*"} {
+                    set key $name/[string range $entry 0 end-1]
+                    while {[llength [dict get $queue $key]]} { put_unit $row {*}[take $key] }
+                } else {
+                    put_unit $row {*}[take $name/$entry]
+                }
             }
         }
+        # Units not named above follow in table order
+        foreach key $dev_order {
+            if {[dict get $device($key) block] ne $name} continue
+            while {[llength [dict get $queue $key]]} { put_unit [row_of $key] {*}[take $key] }
+        }
     }
-    # Units not named above follow in table order
-    foreach key $dev_order {
-        if {[dict get $device($key) block] ne $name} continue
-        while {[llength [dict get $queue $key]]} { put_unit [row_of $key] {*}[take $key] }
-    }
+    lappend band_elements $elements
+    lappend band_end [expr {max([dict get $cursor n], [dict get $cursor p]) + 1.0}]
 }
 
 #===============================================================================
@@ -756,9 +768,6 @@ proc row_top {row} {
     return $top
 }
 
-set top_n [expr {max([row_top n], 5.5)}]
-set top_p [row_top p]
-
 proc draw_row {row y dir} {
     set ::row $row
     set ::row_top [expr {$row eq "n" ? $::top_n : $::top_p}]
@@ -802,6 +811,9 @@ proc plan_tracks {stubs} {
             dict set spans $net [list $x $x]
         }
     }
+    dict for {net x} $::trunk_x {
+        if {[dict exists $spans $net]} { dict set spans $net [list [lindex [dict get $spans $net] 0] $x] }
+    }
     set order [lmap start [lsort -real -index 0 [lmap net [dict keys $spans] {
         list [lindex [dict get $spans $net] 0] $net}]] {lindex $start 1}]
     set order [concat [lmap net $::first {expr {[dict exists $spans $net] ? $net : [continue]}}] \
@@ -833,60 +845,8 @@ proc plan_tracks {stubs} {
     return [list $tracks $count]
 }
 
-# The PMOS row sits above the channel, whose height is known only once the
-# terminals are, so a dry run of both rows comes first.
-set p_row_of [dict create]
-set dry 1
-draw_row n 0.0 1
-draw_row p 0.0 -1
-set dry 0
-lassign [plan_tracks $stubs] tracks track_count
-set channel_y0 [expr {$top_n + 0.8}]
-
-proc track_y {track} { return [expr {$::channel_y0 + $track * $::track_pitch}] }
-
-# Each block's PMOS row sits just above the highest track that passes it
-set x_end [expr {max([dict get $cursor n], [dict get $cursor p]) + 1.0}]
-set block_x1 [dict create]
-foreach name $blocks next [lrange $blocks 1 end] {
-    set x1 [expr {$next eq "" ? $x_end : [dict get $block_x0 $next] - 1.0}]
-    dict set block_x1 $name $x1
-    set top 0
-    dict for {net info} $tracks {
-        lassign $info track lo hi
-        if {$hi + 1.5 > [dict get $block_x0 $name] - 1.0 && $lo - 1.5 < $x1} {
-            set top [expr {max($top, $track)}]
-        }
-    }
-    dict set p_row_of $name [grid [expr {[track_y $top] + 0.8 + $top_p}]]
-}
-
-set stubs {}
-draw_row n 0.0 1
-draw_row p 0.0 -1
-
-dict for {net info} $tracks {
-    lassign $info track lo hi
-    set y [track_y $track]
-    set hw [expr {$::track_width / 2.0}]
-    set reach [expr {max(0.25, 0.45 - ($hi - $lo) / 2.0)}]
-    paint_box metal3 [expr {$lo - $reach}] [expr {$y - $hw}] [expr {$hi + $reach}] [expr {$y + $hw}]
-}
-
-foreach s $stubs {
-    lassign $s net x y row
-    set ty [track_y [lindex [dict get $tracks $net] 0]]
-    if {$row eq "n"} {
-        paint_box metal2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] [expr {$ty + 0.2}]
-        via via2 $x $ty
-    } else {
-        paint_box metal4 [expr {$x - 0.17}] $y [expr {$x + 0.17}] [expr {$ty - 0.2}]
-        via via3 $x $ty
-    }
-}
-
 #===============================================================================
-# Rails and well
+# Rails
 #===============================================================================
 proc rail {y x1 x2 diff contact} {
     paint_box metal1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
@@ -896,25 +856,154 @@ proc rail {y x1 x2 diff contact} {
     paint_box viali [expr {$x1 + 0.32}] [expr {$y - 0.085}] [expr {$x2 - 0.32}] [expr {$y + 0.085}]
 }
 
-set row_y 0.0; set row_dir 1
-rail [Y $rail_y] -1.0 $x_end psd psc
+#===============================================================================
+# Bands
+#===============================================================================
+proc track_y {track} { return [expr {$::channel_y0 + $track * $::track_pitch}] }
 
-# VDD rail and well in steps, one for each block, joined in the gaps
-set row_dir -1
-set previous ""
-foreach name $blocks {
-    set row_y [dict get $p_row_of $name]
-    set x0 [expr {[dict get $block_x0 $name] - 1.0}]
-    set x1 [dict get $block_x1 $name]
-    rail [Y $rail_y] $x0 $x1 nsd nsc
-    paint_box nwell [expr {$x0 - 0.5}] [Y -2.3] [expr {$x1 + 0.5}] [Y [expr {$top_p + 0.4}]]
-    if {$previous ne ""} {
-        paint_box metal1 [expr {$x0 - 1.0}] [Y $rail_y] $x0 $previous
-        paint_box metal1 [expr {$x0 - 1.0}] [expr {$previous - 0.5}] $x0 [expr {$previous + 0.5}]
-    }
-    set previous [Y $rail_y]
+proc band_rows {} {
+    set ::top_n [expr {max([row_top n], 5.5)}]
+    set ::top_p [row_top p]
 }
-set p_row_y [dict get $p_row_of [lindex $blocks 0]]
+
+# The PMOS rows sit above the channel, whose height is known only once the
+# terminals are, so a dry run of every band comes first.
+set band_stubs {}
+set dry 1
+foreach elements $band_elements {
+    band_rows
+    set p_row_of [dict create]
+    set stubs {}
+    draw_row n 0.0 1
+    draw_row p 0.0 -1
+    lappend band_stubs $stubs
+}
+set dry 0
+
+# Nets found in more than one band run on to a metal4 trunk at the right
+set seen [dict create]
+foreach stubs $band_stubs {
+    foreach net [lsort -unique [lmap s $stubs {lindex $s 0}]] { dict incr seen $net }
+}
+set trunk_x [dict create]
+set x [expr {[tcl::mathfunc::max {*}$band_end] + 1.0}]
+dict for {net count} $seen {
+    if {$count < 2 || $net in {VDD VSS}} continue
+    dict set trunk_x $net $x
+    set x [expr {$x + 1.0}]
+}
+set vss_x [expr {$x + 0.5}]
+set vdd_x [expr {$x + 2.0}]
+
+set trunk_ys  [dict create]
+set port_at   [dict create]
+set terminals 0
+
+# MIM caps hang below the NMOS rail, which the band under them must clear
+proc band_drop {} {
+    set drop 2.0
+    foreach element [dict get $::elements n] {
+        set dev $::device([lindex $element 0])
+        if {[dict get $dev kind] eq "c"} {
+            set drop [expr {max($drop, [dict get $dev l] + 3.0 - $::top_n)}]
+        }
+    }
+    return $drop
+}
+
+foreach elements $band_elements band $bands x_end $band_end stubs $band_stubs {
+    band_rows
+    set base [expr {[info exists band_top] ? [grid [expr {$band_top + 2.3 + 1.5 + [band_drop]}]] : 0.0}]
+    lassign [plan_tracks $stubs] tracks track_count
+    set channel_y0 [expr {$base + $top_n + 0.8}]
+
+    # Each block's PMOS row sits just above the highest track that passes it
+    set p_row_of [dict create]
+    set block_x1 [dict create]
+    foreach name $band next [lrange $band 1 end] {
+        set x1 [expr {$next eq "" ? $x_end : [dict get $block_x0 $next] - 1.0}]
+        dict set block_x1 $name $x1
+        set top 0
+        dict for {net info} $tracks {
+            lassign $info track lo hi
+            if {$hi + 1.5 > [dict get $block_x0 $name] - 1.0 && $lo - 1.5 < $x1} {
+                set top [expr {max($top, $track)}]
+            }
+        }
+        dict set p_row_of $name [grid [expr {[track_y $top] + 0.8 + $top_p}]]
+    }
+
+    set stubs {}
+    draw_row n $base 1
+    draw_row p $base -1
+    incr terminals [llength $stubs]
+
+    dict for {net info} $tracks {
+        lassign $info track lo hi
+        set y [track_y $track]
+        set hw [expr {$::track_width / 2.0}]
+        set reach [expr {max(0.25, 0.45 - ($hi - $lo) / 2.0)}]
+        paint_box metal3 [expr {$lo - $reach}] [expr {$y - $hw}] [expr {$hi + $reach}] [expr {$y + $hw}]
+        if {[dict exists $trunk_x $net]} {
+            via via3 [dict get $trunk_x $net] $y
+            dict lappend trunk_ys $net $y
+        }
+        if {$net ni {VDD VSS} && ![dict exists $port_at $net]} { dict set port_at $net [list $lo $y] }
+    }
+
+    foreach s $stubs {
+        lassign $s net x y row
+        set ty [track_y [lindex [dict get $tracks $net] 0]]
+        if {$row eq "n"} {
+            paint_box metal2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] [expr {$ty + 0.2}]
+            via via2 $x $ty
+        } else {
+            paint_box metal4 [expr {$x - 0.17}] $y [expr {$x + 0.17}] [expr {$ty - 0.2}]
+            via via3 $x $ty
+        }
+    }
+
+    # VSS rail, out to its trunk
+    set row_y $base; set row_dir 1
+    set y [Y $rail_y]
+    rail $y -1.0 $x_end psd psc
+    paint_box metal1 $x_end [expr {$y - 0.5}] [expr {$vss_x + 0.3}] [expr {$y + 0.5}]
+    stack metal1 $vss_x $y
+    dict lappend trunk_ys VSS $y
+    if {![dict exists $port_at VSS]} { dict set port_at VSS [list 0.0 $y] }
+
+    # VDD rail and well in steps, one for each block, joined in the gaps
+    set row_dir -1
+    set previous ""
+    foreach name $band {
+        set row_y [dict get $p_row_of $name]
+        set x0 [expr {[dict get $block_x0 $name] - 1.0}]
+        set x1 [dict get $block_x1 $name]
+        rail [Y $rail_y] $x0 $x1 nsd nsc
+        paint_box nwell [expr {$x0 - 0.5}] [Y -2.3] [expr {$x1 + 0.5}] [Y [expr {$top_p + 0.4}]]
+        if {$previous ne ""} {
+            paint_box metal1 [expr {$x0 - 1.0}] [Y $rail_y] $x0 $previous
+            paint_box metal1 [expr {$x0 - 1.0}] [expr {$previous - 0.5}] $x0 [expr {$previous + 0.5}]
+        }
+        set previous [Y $rail_y]
+        if {![dict exists $port_at VDD]} { dict set port_at VDD [list $x0 $previous] }
+    }
+    paint_box metal1 $x_end [expr {$previous - 0.5}] [expr {$vdd_x + 0.3}] [expr {$previous + 0.5}]
+    stack metal1 $vdd_x $previous
+    dict lappend trunk_ys VDD $previous
+
+    set band_top [tcl::mathfunc::max {*}[dict values $p_row_of]]
+}
+
+#===============================================================================
+# Trunks
+#===============================================================================
+dict set trunk_x VSS $vss_x
+dict set trunk_x VDD $vdd_x
+dict for {net ys} $trunk_ys {
+    set x [dict get $trunk_x $net]
+    paint_box metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
+}
 
 #===============================================================================
 # Ports
@@ -923,21 +1012,15 @@ set ports {VDD VSS VC VO VCM VANT CRST CLKP PR RUN T0 T1 T2 T3 IBPRE IBTHR IBCRS
 set index 0
 foreach port $ports {
     incr index
-    switch $port {
-        VSS { set layer metal1; set x 0.0; set y $rail_y }
-        VDD { set layer metal1; set x [dict get $block_x0 [lindex $blocks 0]]; set y [expr {$p_row_y - $rail_y}] }
-        default {
-            lassign [dict get $tracks $port] track lo hi
-            set layer metal3; set x $lo; set y [track_y $track]
-        }
-    }
+    lassign [dict get $port_at $port] x y
+    set layer [expr {$port in {VDD VSS} ? "metal1" : "metal3"}]
     box values {*}[lmap v [list [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]] {expr {round($v * 200)}}]
     label $port c $layer
     port make $index
 }
 
 select top cell
-puts "revramp_core: [llength $stubs] terminals, $track_count tracks, box [lmap v [box values] {expr {$v / 200.0}}] um"
+puts "revramp_core: $terminals terminals, box [lmap v [box values] {expr {$v / 200.0}}] um"
 writeall force
 gds write revramp_core.gds
 quit -noprompt
