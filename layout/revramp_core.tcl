@@ -9,7 +9,7 @@ set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/lay
 file mkdir $out_dir
 cd $out_dir
 
-set finger_max  10.0
+set finger_max  {default 10.0 xcmp/xpre 32.0}
 set track_pitch 0.76
 set track_width 0.44
 
@@ -88,14 +88,14 @@ mos xrefa    n PCM      VCMO     VSS      4     0.45
 mos xrefb    n PCM      VCMO     VSS      4     0.45
 mos xpcma    p PCM      PCM      VDD      2     4
 mos xpcmb    p PCM      PCM      VDD      2     4
-mos xsrcp    p OUTP     PCM      VDD      2     4     4
-mos xsrcn    p OUTN     PCM      VDD      2     4     4
+mos xsrcp    p OUTP     PCM      VDD      2     4     4 1 2
+mos xsrcn    p OUTN     PCM      VDD      2     4     4 1 2
 mos xclampp  n OUTP     OUTP     OUTN     1     0.15  4
 mos xclampn  n OUTN     OUTN     OUTP     1     0.15  4
 
-place n {xbias xtaila* xtailb* xpref xcmfba* xcmfbb* xcmfbc* xcmfbd* xrefa xrefb xsensep xsensen
-    dummy1 xinp1 xinn1 xinn2 xinp2 xinp3 xinn3 xinn4 xinp4 dummy2 {spread xclampp xclampn}}
-place p {xpdiode xpcma xpcmb {at xsensep} {spread xsrcp xsrcn} {spread xloadp xloadn}}
+place n {xbias xpref xrefa xrefb xcmfba* xcmfbb* xcmfbc* xcmfbd* xtaila* xtailb*
+    dummy1 xinp1 xinn1 xinn2 xinp2 xinp3 xinn3 xinn4 xinp4 dummy2 {spread xclampp xclampn} xsensep xsensen}
+place p {xpdiode xpcma xpcmb {at dummy1} {spread xloadp xloadn} {spread xsrcp xsrcn}}
 
 #---------------------------------------- threshold detector
 block xcmp/xthr {INP xcmp/OUTP INN xcmp/OUTN CMP cmp VCMO IBTHR VCM VCM CRST CRST}
@@ -334,8 +334,9 @@ place p {xinv_p0 xinv_p1 xinv_p2 xinv_p3 xdac1_on_p0 xdac1_on_p1 xdac1_on_p2 xda
 proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
 
 # Fewest fingers that keep each finger under finger_max and on the grid
-proc fingers {width} {
-    set count [expr {int(ceil($width / $::finger_max - 1e-9))}]
+proc fingers {width block} {
+    if {![dict exists $::finger_max $block]} { set block default }
+    set count [expr {int(ceil($width / [dict get $::finger_max $block] - 1e-9))}]
     while {abs($width / $count * 200.0 - round($width / $count * 200.0)) > 1e-6} {
         incr count
     }
@@ -352,19 +353,19 @@ proc mos_units {dev} {
         # is more than one finger, so each finger is drawn on its own.
         set copies [expr {$m > 1 ? $m : $units}]
         set unit_width [expr {$w * $m / double($copies)}]
-        set count [fingers $unit_width]
+        set count [fingers $unit_width $block]
         set finger [list [grid [expr {$unit_width / $count}]] 1]
         for {set copy 0} {$copy < $copies} {incr copy} {
             lappend units_out [lrepeat $count $finger]
         }
     } elseif {$m > 1} {
-        set split [fingers $w]
+        set split [fingers $w $block]
         for {set done 0} {$done < $m} {incr done $group} {
             set count [expr {min($group, $m - $done)}]
             lappend units_out [list [list [grid [expr {$w / $split}]] [expr {$count * $split}]]]
         }
     } else {
-        set count [fingers [expr {$w / double($units)}]]
+        set count [fingers [expr {$w / double($units)}] $block]
         for {set copy 0} {$copy < $units} {incr copy} {
             lappend units_out [list [list [grid [expr {$w / $units / $count}]] $count]]
         }
@@ -794,7 +795,7 @@ proc draw_row {row y dir} {
 # Tracks are given to nets from left to right, each on the lowest free track.
 # The comparator's high-impedance nets keep the tracks on either side empty,
 # which takes most of the coupling off them.
-set quiet {xcmp/xthr/DET}
+set quiet {xcmp/xthr/DET xcmp/OUTP xcmp/OUTN}
 
 # The comparator's slow nets take the tracks next to the NMOS row first, which
 # shortens the most of their wires.
