@@ -9,7 +9,7 @@ set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/lay
 file mkdir $out_dir
 cd $out_dir
 
-set finger_max  {default 10.0 xcmp/xpre 32.0}
+set finger_max  10.0
 set track_pitch 0.76
 set track_width 0.44
 
@@ -334,9 +334,8 @@ place p {xinv_p0 xinv_p1 xinv_p2 xinv_p3 xdac1_on_p0 xdac1_on_p1 xdac1_on_p2 xda
 proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
 
 # Fewest fingers that keep each finger under finger_max and on the grid
-proc fingers {width block} {
-    if {![dict exists $::finger_max $block]} { set block default }
-    set count [expr {int(ceil($width / [dict get $::finger_max $block] - 1e-9))}]
+proc fingers {width} {
+    set count [expr {int(ceil($width / $::finger_max - 1e-9))}]
     while {abs($width / $count * 200.0 - round($width / $count * 200.0)) > 1e-6} {
         incr count
     }
@@ -353,19 +352,19 @@ proc mos_units {dev} {
         # is more than one finger, so each finger is drawn on its own.
         set copies [expr {$m > 1 ? $m : $units}]
         set unit_width [expr {$w * $m / double($copies)}]
-        set count [fingers $unit_width $block]
+        set count [fingers $unit_width]
         set finger [list [grid [expr {$unit_width / $count}]] 1]
         for {set copy 0} {$copy < $copies} {incr copy} {
             lappend units_out [lrepeat $count $finger]
         }
     } elseif {$m > 1} {
-        set split [fingers $w $block]
+        set split [fingers $w]
         for {set done 0} {$done < $m} {incr done $group} {
             set count [expr {min($group, $m - $done)}]
             lappend units_out [list [list [grid [expr {$w / $split}]] [expr {$count * $split}]]]
         }
     } else {
-        set count [fingers [expr {$w / double($units)}] $block]
+        set count [fingers [expr {$w / double($units)}]]
         for {set copy 0} {$copy < $units} {incr copy} {
             lappend units_out [list [list [grid [expr {$w / $units / $count}]] $count]]
         }
@@ -544,6 +543,7 @@ proc device_cell {generator args} {
             sky130_fd_pr__res_high_po_0p35 res sky130_fd_pr__cap_mim_m3_1 mim} $generator]
         set size [dict filter $args key w l nf]
         set name [string map {. p} "revramp_core_${kind}_[join [dict values $size] _]"]
+        if {[dict exists $args viasrc]} { append name _thin }
         cellname rename $made $name
         dict set ::cells $key $name
     }
@@ -597,6 +597,10 @@ proc draw_mos {key unit x0} {
 
     set model [expr {$kind eq "n" ? "nfet_01v8" : "pfet_01v8"}]
     set contacts [expr {$kind eq "n" ? "topc 1 botc 0" : "topc 0 botc 1"}]
+
+    # A single-finger NMOS drain on a quiet net keeps its metal1 only near
+    # its via, which takes most of the strip coupling off that net.
+    if {$kind eq "n" && $nf == 1 && $d in $::quiet} { lappend contacts viasrc -20 }
     set cell [device_cell sky130_fd_pr__$model w $fw l $l nf $nf guard 0 {*}$contacts]
 
     # NMOS diffusion starts 0.13 above the cell box, PMOS ends 0.31 below it
