@@ -1,9 +1,10 @@
 #-------------------------------------------------------------------------------
 # revramp_core.tcl  Magic script that draws the revramp core
 #-------------------------------------------------------------------------------
-# The core is one NMOS row and one PMOS row facing a routing channel. Every
-# terminal rises to its net's metal3 track in the channel, on metal2 from the
-# NMOS row and on metal4 from the PMOS row, so the two sides never cross.
+# The core is drawn in bands, each an NMOS row and a PMOS row facing a routing
+# channel. Every terminal rises to its net's metal3 track in the channel, on
+# metal2 from the NMOS row and on metal4 from the PMOS row, so the two sides
+# never cross. Nets that join bands run on to metal4 trunks at the right edge.
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir

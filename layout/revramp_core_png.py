@@ -14,7 +14,7 @@ GDS      = "build/layout/revramp_core.gds"
 LAYERS   = os.path.join(PDK_ROOT, "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 PNG      = "doc/revramp_core_layout.png"
 WIDTH    = 2400
-HEIGHT   = 300
+HEIGHT   = 460
 
 
 def main():
