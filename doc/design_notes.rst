@@ -217,6 +217,19 @@ comparator switch in the preset after VO has reached the supply, and inverter
 edges that overshoot the supply by up to 0.1 V. The residue at tt moved by
 less than 0.1 mV and the fine ramp ends 0.15 to 0.4 ns later.
 
+4.9 DAC switch drop moved the upper segment
+-------------------------------------------
+The residue bench now sweeps the d = -1 and d = +1 segments as well as d = 0.
+At tt the upper DAC step was 4.08 mV short on both sets and the lower step
+0.40 mV short (signoff sim of residue at tt, schematic). When the sample is
+taken the fine ramp still draws about 2 uA through C1 and its DAC switch, and
+the switch's drop raises the residue by C1/C2 times that drop. The PMOS
+switch to VREFP (w = 2 um, about 2 kOhm) dropped the most, which placed the
+d = +1 segment 4 mV above the others. This is the bow and the gain that the
+conversions between the eight levels showed in the upper part of the range.
+The switches to VREFP, VREFN and VCM are now 16, 4 and 4 um wide, and the
+same bench gave -0.26 and -0.95 mV.
+
 5. Simulation
 =============
 
