@@ -285,3 +285,30 @@ In a clone under a folder with capital letters every conversion failed with
 "Unable to open input file", because ngspice lowered the case of the path to
 the sequencer view in the d_cosim model line. Each run now gets a copy of the
 view beside its deck, and the model names it without a folder.
+
+6. Layout
+=========
+
+6.1 The drawn core fails a residue cycle at ss_cold
+---------------------------------------------------
+With the extracted core, the tester conversions at tt and ff_hot gave offsets
+of -0.75 and -5.25 LSB at code 8, but at ss_cold 0.65 V read 107 instead of
+256. One residue cycle of 0.65 V on the d = -1 segment at ss_cold came out at
+0.7746 V against 0.9091 V on the schematic. The coarse decision took about
+6 ns, so VO peaked at 1.25 V instead of 1.08 V, and in the fine phase VO then
+fell at about 70 mV/ns while the core itself sank only 3.9 uA (a probe in
+series with its VO pin). The path that discharges VO lies outside the core
+and only opens at that high VO; it is not found yet. Until it is, the models
+configuration simulates the schematic core, and the drawn core is judged in
+its own configuration.
+
+6.2 Wiring doubles the comparator's decision time
+-------------------------------------------------
+The first drawn core was one NMOS and one PMOS row along a metal3 channel,
+about 1290 by 67 um, and its comparator decided in 4.30 ns at tt against
+2.34 ns on the schematic. Folding it into two bands (665 by 120 um) cut the
+preamplifier outputs from 142 to 107 fF of wiring but not the decision time.
+Removing wiring capacitance net by net in the extracted netlist showed the
+detector node DET, at 10 fF, costing 0.8 ns and OUTP and OUTN 0.6 ns. A
+detector at L = 0.15 um with three times the current gave 3.53 ns on the
+extracted netlist at tt, and was taken out again with the layout key.

@@ -107,11 +107,13 @@ The findings and their state are listed in the following table.
        extracted stage are judged on the schematic; a layout that lengthens
        t_i from 3 to 4 ns would pass.
      - high
-     - Every bench that measures the stage (convert, residue, noise, and the
-       model's block runs when they exist) takes the core through the
-       configuration's cell list, so the core's layout key switches them all
-       to its extracted netlist at every corner.
-     - Not built yet: the core is not drawn. Listed in signoff/pending.
+     - The core is drawn (layout/revramp_core.tcl) and its layout key in the
+       models configuration puts the extracted core into every bench that
+       takes the core from the cell list (convert, residue, noise, powerup,
+       startup) at every corner and sample.
+     - The case held: the first drawn core decided in 4.30 ns at tt against
+       2.34 ns on the schematic (fine_decision of the core's own
+       configuration). The extracted figures of the CI run are in the README.
    * - S2
      - A 13 mV untrimmed offset budget against a trim span of 12 mV; with an
        overshoot growing as the square root of I2, a linear 0.6 to 1.4 DAC
@@ -120,5 +122,117 @@ The findings and their state are listed in the following table.
      - The 16 codes follow ((15 + code) / 23)^2, 0.43 to 1.70 times nominal I2,
        for nearly equal overshoot steps.
      - Sources bench: 6.44, 15.04 and 25.47 uA at codes 0, 8 and 15 at tt.
-       The run with a 3-sigma comparator offset of each sign at ss_cold and
-       ff_hot is not done yet and is listed in signoff/pending.
+       The convert runs with a comparator offset of 2.1 mV (3 sigma of the
+       0.7 mV budget) of each sign at ss_cold and ff_hot (make offset) were
+       started and stopped unfinished to free the machine for the extracted
+       core; they are listed in signoff/pending.
+
+3. Review of the first circuit
+==============================
+
+The first circuit was read device by device once it converted at every
+corner, and its conversions were tried at levels and corners that the benches
+do not use. The findings below are listed with their failing case, severity,
+the fix as built and the run that covers them. Figures name their run: a
+`signoff sim` of one bench, on the schematic or on the extracted core, or the
+CI run whose figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Cover and figure
+   * - V1
+     - Between the eight levels the code error reached +3.1 LSB at tt, with a
+       converter gain of +0.45% and a bow of about 1 LSB.
+     - high
+     - The ladder is 250 kOhm, so its current shortens the DAC span by
+       0.04% instead of 0.2%. The residue bench sweeps all three segments
+       and showed the cause of the rest: the fine ramp current through the
+       2 um PMOS switch to VREFP put the d = +1 segment 4 mV high. The DAC
+       switches are now 16, 4 and 4 um. `make sweep` converts 64 levels.
+     - residue at tt, schematic: dac_step_error_mv -4.08 before, -0.95
+       after (upper step -0.26). convert at tt, schematic: 2.286 LSB. The
+       64-level sweep was not run in this round (signoff/pending).
+   * - V2
+     - Noise 297.1 uV at ff_hot and 249.6 uV at tt against 250 uV.
+     - high
+     - Preamplifier at four times the current with every device four units
+       in parallel, input pair at L = 0.18 um to keep the feedback factor.
+     - noise, schematic: 192.6, 175.7, 231.4 uV at tt, ss_cold, ff_hot;
+       236.1 uV at ff, 1.7 V, 85 C. The design target of 212 uV is missed
+       at ff_hot (design note 2.6).
+   * - V3
+     - One mismatch sample at 3.286 LSB against 3 LSB.
+     - high
+     - V1 first. The input pair is four separate unit instances a side, so
+       its mismatch averages as it does in the common-centroid layout.
+     - convert at tt, schematic: 2.286 and 1.571 LSB in samples 1 and 2.
+       Extracted samples in the CI run.
+   * - V4
+     - One trim code moved the offset by 1.8 to 2.3 LSB against 1.6.
+     - medium
+     - Not met. With the new preamplifier the step is 1.69, 1.63 and
+       1.94 LSB a code at tt, ss_cold and ff_hot (schematic), and the codes
+       used span 7 to 11. Sixteen codes at 1 LSB cover 12 LSB once four are
+       kept spare, less than the spread of corners and a 3-sigma offset, so
+       the step can only fall once the overshoot tracks the correction step
+       over corners.
+     - convert prints offset_per_code_lsb and trim_code; listed in
+       signoff/pending.
+   * - V5
+     - The bootstrapped TOV switch saw 1.9 to 2.0 V across its oxide at
+       ff_hot, above the 1.95 V at which the kit's models hold.
+     - medium
+     - Oxide bench of the project's own (row switch_oxide). Gates discharge
+       into their bottom plates, and the plates are released three gate
+       delays late (design note 4.8).
+     - oxide, schematic: 2.424, 2.448, 2.469 V before; 2.061, 2.012,
+       2.104 V after, still above 1.95 V at the DZ and comparator switches.
+       Listed in signoff/pending.
+   * - V6
+     - At 1.9 V and -40 C coarse_headroom_v was none, because the sweep
+       stopped at 1.7 V.
+     - low
+     - The sweep runs to the supply and reports its end when I1 holds all
+       the way.
+     - sources at ff, 1.9 V, -40 C: 1.707 V; at ss, 1.7 V, 85 C: 1.475 V.
+   * - V7
+     - The CI run took 61 minutes with 220 s of CPU a conversion.
+     - medium
+     - The largest time step is 2 ns instead of the 0.5 ns that the print
+       step set (17% fewer points, the same code at 0.9 V), residue
+       sweep of 11 points on d = 0 and 3 on each other segment, and a powerup
+       bench that ends at the first sample (48 s instead of five
+       conversions).
+     - Wall time and CPU of the CI run in the README.
+   * - V8
+     - The input bootstrap charged only while INSW was low, so the first
+       sample after a long reset was taken with it empty.
+     - high
+     - INSW is gated by the dok window, so the switch opens early in every
+       high half while its capacitor recharges (design note 4.7).
+     - powerup at ss_cold, schematic: sample 23.7 mV high and the code
+       9.24 LSB off before; 0.001 mV after (row first_sample).
+   * - V9
+     - A part is trimmed once at room temperature, and the trim codes of one
+       process differ by about 3 steps between -40 C and 85 C.
+     - high
+     - `make trim-room` converts the eight levels at ss_cold and ff_hot with
+       the code solved at 27 C on the same process and supply.
+     - The study was started and stopped unfinished to free the machine for
+       the extracted core; listed in signoff/pending.
+   * - V10
+     - The trim procedure clamped a solved code of 68 to 15 and passed a DAC
+       that did not act (-0.0625 LSB a code).
+     - medium
+     - A slope outside -0.5 to -4 LSB a code (scaled by the trim law for
+       other code pairs) and a code outside 0 to 15 are rejected with a
+       message and exit status 1; a code of 0 or 15 prints a note.
+     - tests/cases/trim_dac_not_acting.txt, trim_steep_step.txt,
+       trim_beyond_code_15.txt, trim_below_code_0.txt and
+       trim_at_code_15.txt with their pytest cases.
