@@ -312,3 +312,41 @@ Removing wiring capacitance net by net in the extracted netlist showed the
 detector node DET, at 10 fF, costing 0.8 ns and OUTP and OUTN 0.6 ns. A
 detector at L = 0.15 um with three times the current gave 3.53 ns on the
 extracted netlist at tt, and was taken out again with the layout key.
+
+7. Crossed corners
+==================
+
+The block benches were run once at six corners that cross the locked ones
+(benches/crossings.toml, `make crossings`), on the schematic with the
+preamplifier of note 2.6 and before the switch changes of notes 4.7 to 4.9.
+The table gives the worst figure of each bench and where it fell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Worst figure
+     - Corner
+   * - sources, coarse headroom
+     - none printed (sweep ended at 1.7 V), then 1.707 V with the sweep to the supply
+     - ss and ff, 1.9 V, -40 C
+   * - sources, coarse headroom
+     - 1.454 V
+     - ff, 1.7 V, 85 C, low R and C
+   * - sources, fine output resistance at code 8
+     - 10.1 MOhm
+     - ff, 1.7 V, 85 C, low R and C
+   * - cmfb, phase margin
+     - 47.1 deg
+     - ss, 1.9 V, -40 C
+   * - startup, settling
+     - 0.94 us
+     - ss, 1.7 V, -40 C, low R and C
+   * - noise, input-referred estimate
+     - 236.1 uV
+     - ff, 1.7 V, 85 C, low R and C
+
+Only the headroom measure failed, at 1.9 V and -40 C, because its sweep
+stopped at 1.7 V while I1 was still within 2%. The sweep now runs to the
+supply. The residue, convert and powerup benches were not run at the crossed
+corners.

@@ -107,13 +107,17 @@ The findings and their state are listed in the following table.
        extracted stage are judged on the schematic; a layout that lengthens
        t_i from 3 to 4 ns would pass.
      - high
-     - The core is drawn (layout/revramp_core.tcl) and its layout key in the
-       models configuration puts the extracted core into every bench that
-       takes the core from the cell list (convert, residue, noise, powerup,
-       startup) at every corner and sample.
-     - The case held: the first drawn core decided in 4.30 ns at tt against
+     - The core is drawn (layout/revramp_core.tcl) and signed off in its own
+       configuration. Its layout key in the models configuration puts the
+       extracted core into every bench that takes the core from the cell
+       list (convert, residue, noise, powerup, startup) at every corner and
+       sample.
+     - The case held: the drawn core decides in 4.30 ns at tt against
        2.34 ns on the schematic (fine_decision of the core's own
-       configuration). The extracted figures of the CI run are in the README.
+       configuration), and a residue cycle at ss_cold on it came out 135 mV
+       low (design note 6.1). The layout key is left out until that is
+       found, so the benches still simulate the schematic core; listed in
+       signoff/pending.
    * - S2
      - A 13 mV untrimmed offset budget against a trim span of 12 mV; with an
        overshoot growing as the square root of I2, a linear 0.6 to 1.4 DAC
@@ -171,8 +175,9 @@ CI run whose figures are in the README.
      - high
      - V1 first. The input pair is four separate unit instances a side, so
        its mismatch averages as it does in the common-centroid layout.
-     - convert at tt, schematic: 2.286 and 1.571 LSB in samples 1 and 2.
-       Extracted samples in the CI run.
+     - convert at tt, schematic: 2.286 and 1.571 LSB in samples 1 and 2 of
+       a signoff sim before the DAC switch change. All three samples of the
+       CI run are in the README.
    * - V4
      - One trim code moved the offset by 1.8 to 2.3 LSB against 1.6.
      - medium

@@ -26,8 +26,12 @@ production trim of I2 matches the fine overshoot to a fixed correction step.
   bias (weak-inversion beta multiplier with start-up) ──► every block
 ```
 
-The comparator and both ramp sources form the core (cells/revramp_core.spice),
-which is the part to be drawn. The other blocks are one SPICE subcircuit a
+The comparator and both ramp sources form the core (cells/revramp_core.spice).
+It is drawn by layout/revramp_core.tcl, a Magic script on the PDK's device
+generators, and signed off in its own configuration, signoff/revramp_core.toml
+(DRC in Magic and KLayout, LVS in Netgen, and the comparator's fine decision
+time on the extracted core). The benches of signoff/revramp.toml still
+simulate the schematic core (design note 6.1). The other blocks are one SPICE subcircuit a
 file under cells/, and cells/revramp.spice joins them.
 
 ## 2. Ports
@@ -81,23 +85,39 @@ whole CI run took 61 minutes on 8 cores.
 The tester converts 0.65 V and 1.15 V at trim codes 8 and 0 and writes the
 four codes to a record. `python3 -m revramp.trim RECORD` reads it, fits the
 residue offset as a straight line in the trim code, and prints the code whose
-offset is closest to the ideal quantization error. A record with a bad
-header, a non-numeric field, a code outside 0 to 1023 or a missing level is
-rejected with a message and a non-zero exit.
+offset is closest to the ideal quantization error. A record is rejected with a
+message and exit status 1 when it has a bad header, a non-numeric field, a
+code outside 0 to 1023 or a missing level, when the offset per code lies
+outside -0.5 to -4 LSB between codes 0 and 8 (scaled by the trim law for other
+pairs), or when the solved code lies outside 0 to 15. A code of 0 or 15 is
+printed with a note.
 
 ## 5. Use
 
-The tools are ngspice, Icarus Verilog, Yosys, Python 3 with NumPy and pytest,
+The tools are ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout, Python 3
+with NumPy and pytest,
 the sky130A PDK under $PDK_ROOT, and the sign-off command `signoff`, which the
 project needs and does not contain. The following command converts one DC
 level at tt on transistors, with the sequencer acting, and prints the code.
 
     make convert LEVEL=0.9 TRIM=7
 
-The following command builds the sequencer views, runs the tests, and then
-runs `signoff run` on each configuration in signoff/.
+The following command builds the sequencer views and the core's layout, runs
+the tests, and then runs `signoff run` on each configuration in signoff/.
 
     make check
+
+The studies outside CI are make targets, each run with `signoff sim` on a
+configuration under benches/. Their results are recorded in
+doc/design_notes.rst, failures too.
+
+| Target | What it runs |
+|---|---|
+| `make sweep CORNER=tt LEVELS=64` | production trim, then a DC sweep of LEVELS levels at one corner |
+| `make crossings` | sources, cmfb, startup and noise at six crossed corners |
+| `make trim-room` | the eight levels at ss_cold and ff_hot with the code solved at 27 C |
+| `make offset` | convert with a 2.1 mV comparator offset of each sign at ss_cold and ff_hot |
+| `make layout` | the core's GDS under build/layout |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. Items not
 yet met stand in signoff/pending, each with its figure or its reason, and CI
