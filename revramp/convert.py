@@ -109,11 +109,26 @@ def code_of(values):
     return sum((values[bit] > half) << index for index, bit in enumerate(CODE_BITS))
 
 
-def convert(points, folder, **deck):
+def convert(points, folder, workers=None, **deck):
     """Codes and CPU seconds for (label, level, trim code) points, run in parallel."""
     jobs = [(conversion_deck(level, code, **deck), folder, label, ["valid_rise", "vdd_level", *CODE_BITS]) for label, level, code in points]
-    results = ngspice.run_many(jobs)
+    results = ngspice.run_many(jobs, workers=workers and min(workers, len(jobs)))
     return [code_of(values) for values, _ in results], [cpu for _, cpu in results]
+
+
+def tester_points():
+    """(label, level, trim code) of the tester conversions of the production trim."""
+    return [(f"tester_{level:.2f}V_code{code}", level, code) for code in TESTER_CODES for level in TESTER_LEVELS]
+
+
+def trim_from(points, codes, folder):
+    """Writes the tester record of the converted tester points and solves it.
+
+    Returns (trim code, offset per code, offsets by code), as trim.solve does.
+    """
+    record = [trim.HEADER, " ".join(trim.COLUMNS)] + [f"{level} {code} {result}" for (_, level, code), result in zip(points, codes)]
+    (folder / "tester_record.txt").write_text("\n".join(record) + "\n")
+    return trim.solve(trim.read_record((folder / "tester_record.txt").read_text()))
 
 
 def main(argv=None):
@@ -133,7 +148,7 @@ def main(argv=None):
         return 0
 
     # tester record, and the inputs beyond the range, from the first wave
-    points = [(f"tester_{level:.2f}V_code{code}", level, code) for code in TESTER_CODES for level in TESTER_LEVELS]
+    points = tester_points()
     beyond = [(f"beyond_{side}_code{code}", level, code) for side, (level, _, code) in BEYOND.items()]
     if args.tester_temp is None:
         codes, cpu = convert(points + beyond, folder, offset=offset)
@@ -142,10 +157,7 @@ def main(argv=None):
         codes, cpu = convert(points, folder, offset=offset, temperature=args.tester_temp)
         beyond_codes, more = convert(beyond, folder, offset=offset)
         cpu += more
-    record = [trim.HEADER, " ".join(trim.COLUMNS)] + [f"{level} {code} {result}" for (_, level, code), result in zip(points, codes)]
-    (folder / "tester_record.txt").write_text("\n".join(record) + "\n")
-    rows = trim.read_record((folder / "tester_record.txt").read_text())
-    trim_code, slope, offsets = trim.solve(rows)
+    trim_code, slope, offsets = trim_from(points, codes, folder)
     untrimmed = converter.worst_error([(level, result) for (_, level, code), result in zip(points, codes) if code == UNTRIMMED])
 
     # levels at the trimmed code
@@ -163,6 +175,8 @@ def main(argv=None):
         print(f"offset_code{trim_level}_lsb = {value:.3f}")
     print(f"offset_per_code_lsb = {slope:.3f}")
     print(f"trim_code = {trim_code}")
+    if note := trim.end_note(trim_code):
+        print(note)
     print(f"code_error_untrimmed_lsb = {abs(untrimmed):.3f}")
     print(f"code_error_lsb = {abs(converter.worst_error(pairs)):.3f}")
     print(f"cpu_s_per_conversion = {sum(cpu) / len(cpu):.1f}")

@@ -149,10 +149,9 @@ def main():
     folder = ngspice.work_folder("residue")
 
     # production trim, as the convert bench does it
-    points = [(f"tester_{level:.2f}V_code{code}", level, code) for code in convert.TESTER_CODES for level in convert.TESTER_LEVELS]
+    points = convert.tester_points()
     codes, cpu = convert.convert(points, folder)
-    rows = [(level, code, result) for (_, level, code), result in zip(points, codes)]
-    trim_code, _, _ = trim.solve(rows)
+    trim_code, _, _ = convert.trim_from(points, codes, folder)
 
     # one transfer a point; VO = 2 VIN - VDAC across the swing on each segment
     sweep = sweep_points()
@@ -185,6 +184,8 @@ def main():
         print(f"gain_{active.lower()} = {slopes[active]:.5f}")
 
     print(f"trim_code = {trim_code}")
+    if note := trim.end_note(trim_code):
+        print(note)
     print(f"fine_end_ns = {max(ends):.2f}")
     print(f"fine_margin_pct = {100 * (HALF - max(ends)) / HALF:.2f}")
     print(f"handover_margin_mv = {min(margins):.2f}")

@@ -18,14 +18,6 @@ from . import convert, converter, ngspice, trim
 LEVELS = 64
 
 
-def convert_points(points, folder, workers):
-    """Codes and CPU seconds for (label, level, trim code) points, at most workers at a time."""
-    jobs = [(convert.conversion_deck(level, code), folder, label, ["valid_rise", "vdd_level", *convert.CODE_BITS])
-            for label, level, code in points]
-    results = ngspice.run_many(jobs, workers=min(workers, len(jobs)))
-    return [convert.code_of(values) for values, _ in results], [cpu for _, cpu in results]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m revramp.sweep")
     parser.add_argument("--levels", type=int, default=int(os.environ.get("SWEEP_LEVELS", LEVELS)))
@@ -36,11 +28,9 @@ def main(argv=None):
     folder = ngspice.work_folder("sweep")
 
     # production trim
-    points = [(f"tester_{level:.2f}V_code{code}", level, code) for code in convert.TESTER_CODES for level in convert.TESTER_LEVELS]
-    codes, cpu = convert_points(points, folder, args.workers)
-    record = [trim.HEADER, " ".join(trim.COLUMNS)] + [f"{level} {code} {result}" for (_, level, code), result in zip(points, codes)]
-    (folder / "tester_record.txt").write_text("\n".join(record) + "\n")
-    trim_code, slope, _ = trim.solve(trim.read_record((folder / "tester_record.txt").read_text()))
+    points = convert.tester_points()
+    codes, cpu = convert.convert(points, folder, workers=args.workers)
+    trim_code, slope, _ = convert.trim_from(points, codes, folder)
     print(f"offset_per_code_lsb = {slope:.3f}")
     print(f"trim_code = {trim_code}")
     if note := trim.end_note(trim_code):
@@ -49,7 +39,7 @@ def main(argv=None):
     # levels at the trimmed code
     levels = numpy.linspace(converter.VREFN, converter.VREFP, args.levels)
     points = [(f"level{index:03d}", level, trim_code) for index, level in enumerate(levels)]
-    results, more = convert_points(points, folder, args.workers)
+    results, more = convert.convert(points, folder, workers=args.workers)
     cpu += more
     errors = []
     for index, (level, code) in enumerate(zip(levels, results)):

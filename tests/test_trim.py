@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from revramp import trim
+from revramp import convert, trim
 
 CASES = Path(__file__).parent / "cases"
 
@@ -97,3 +97,14 @@ def test_untrimmable_part_fails(name, words, capsys):
     captured = capsys.readouterr()
     assert words in captured.err
     assert "trim_code" not in captured.out
+
+
+def test_trim_from_converted_tester_points(tmp_path):
+    points = convert.tester_points()
+    # code 8: 0.65 V and 1.15 V read 2 LSB high; code 0: 18 LSB high
+    codes = {(0.65, 8): 258, (1.15, 8): 770, (0.65, 0): 274, (1.15, 0): 786}
+    code, slope, offsets = convert.trim_from(points, [codes[(level, trim_code)] for _, level, trim_code in points], tmp_path)
+    assert slope == pytest.approx(-2.0)
+    assert offsets[8] == pytest.approx(2.25)
+    assert code == 9
+    assert (tmp_path / "tester_record.txt").read_text().startswith(trim.HEADER)
