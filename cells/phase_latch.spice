@@ -50,14 +50,16 @@ xq2bp0   Q2B      Q2       VDD      VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 xq2bp1   Q2B      PRB      VDD      VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ parallel pull-up
 
 *---------------------------------------- coarse enable
+* The E1 and E2 drivers are kept weak. With sharper enable edges a conversion
+* at ss_cold went wrong at the lowest trim codes (design note 6.3).
 xe1xn0   E1X_1    ACTIVE   VSS      VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ coarse path, drives two inverters
 xe1xn1   E1X_2    Q1B      E1X_1    VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ stack of 3
 xe1xn2   E1X      SET1B    E1X_2    VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ stack of 3
 xe1xp0   E1X      SET1B    VDD      VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ parallel pull-up
 xe1xp1   E1X      Q1B      VDD      VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ parallel pull-up
 xe1xp2   E1X      ACTIVE   VDD      VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ parallel pull-up
-xe1n     E1       E1X      VSS      VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 30 fF load
-xe1p     E1       E1X      VDD      VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2x for balance
+xe1n     E1       E1X      VSS      VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ weak on purpose, see the note above
+xe1p     E1       E1X      VDD      VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 2x for balance
 xe1in    E1I      E1X      VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, feeds E1B
 xe1ip    E1I      E1X      VDD      VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ 2x for balance
 xe1bn    E1B      E1I      VSS      VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 30 fF load
@@ -72,8 +74,8 @@ xe2xp0   E2X      SET2B    VDD      VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad
 xe2xp1   E2X      Q1       VDD      VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ parallel pull-up
 xe2xp2   E2X      Q2B      VDD      VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ parallel pull-up
 xe2xp3   E2X      ACTIVE   VDD      VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ parallel pull-up
-xe2n     E2       E2X      VSS      VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 30 fF load
-xe2p     E2       E2X      VDD      VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 2x for balance
+xe2n     E2       E2X      VSS      VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ weak on purpose, see the note above
+xe2p     E2       E2X      VDD      VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 2x for balance
 xe2in    E2I      E2X      VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, feeds E2B
 xe2ip    E2I      E2X      VDD      VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ 2x for balance
 xe2bn    E2B      E2I      VSS      VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 30 fF load

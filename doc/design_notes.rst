@@ -313,6 +313,20 @@ detector node DET, at 10 fF, costing 0.8 ns and OUTP and OUTN 0.6 ns. A
 detector at L = 0.15 um with three times the current gave 3.53 ns on the
 extracted netlist at tt, and was taken out again with the layout key.
 
+6.3 Sharp enable edges upset the lowest trim codes at ss_cold
+-------------------------------------------------------------
+Once the core was drawn its wire estimates left the schematic, and the
+tester conversions at ss_cold then read 0.65 V as 263 at trim code 8 and 255
+at code 0, so the trim saw the offset rise with I2 and rejected the record
+(CI run stopped unfinished). Single conversions of 0.65 V at code 0 and
+ss_cold gave 255 with the present capacitor sets and switches and with their
+earlier versions alike, 274 with every wire estimate of the core put back,
+and 274 with only the 10 fF estimates on E1 and E2 put back. The E1 and E2
+drivers are now half as wide (1 and 2 um), which gave 274 at code 0 and 260
+at code 8 (0.65 V, ss_cold, schematic). How the sharper edge upsets the fine
+source at low I2 is not found yet. The drawn core has more than 10 fF of
+wiring on both nets.
+
 7. Crossed corners
 ==================
 

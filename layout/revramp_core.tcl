@@ -191,8 +191,8 @@ mos xe1xn2   n E1X      SET1B    E1X_2    1.26  0.15
 mos xe1xp0   p E1X      SET1B    VDD      1.68  0.15
 mos xe1xp1   p E1X      Q1B      VDD      1.68  0.15
 mos xe1xp2   p E1X      ACTIVE   VDD      1.68  0.15
-mos xe1n     n E1       E1X      VSS      2     0.15
-mos xe1p     p E1       E1X      VDD      4     0.15
+mos xe1n     n E1       E1X      VSS      1     0.15
+mos xe1p     p E1       E1X      VDD      2     0.15
 mos xe1in    n E1I      E1X      VSS      0.42  0.15
 mos xe1ip    p E1I      E1X      VDD      0.84  0.15
 mos xe1bn    n E1B      E1I      VSS      2     0.15
@@ -205,8 +205,8 @@ mos xe2xp0   p E2X      SET2B    VDD      1.68  0.15
 mos xe2xp1   p E2X      Q1       VDD      1.68  0.15
 mos xe2xp2   p E2X      Q2B      VDD      1.68  0.15
 mos xe2xp3   p E2X      ACTIVE   VDD      1.68  0.15
-mos xe2n     n E2       E2X      VSS      2     0.15
-mos xe2p     p E2       E2X      VDD      4     0.15
+mos xe2n     n E2       E2X      VSS      1     0.15
+mos xe2p     p E2       E2X      VDD      2     0.15
 mos xe2in    n E2I      E2X      VSS      0.42  0.15
 mos xe2ip    p E2I      E2X      VDD      0.84  0.15
 mos xe2bn    n E2B      E2I      VSS      2     0.15
