@@ -21,6 +21,10 @@ xcore     vdd   0     vcm   vo    vcm   vant  vdd   vdd   vdd   0     0     0   
 +         pre   thr   crs   fin   s     stb   q1    q2    revramp_core
 cvo       vo    0     1.5p
 
+* Gear integration, because the trapezoidal rule rang by 10% in the measured
+* bias current at ss_cold long after it had settled.
+.option method=gear
+
 .control
 * 1 us ramp
 tran 20n 41u

@@ -286,6 +286,15 @@ In a clone under a folder with capital letters every conversion failed with
 the sequencer view in the d_cosim model line. Each run now gets a copy of the
 view beside its deck, and the model names it without a folder.
 
+5.6 Trapezoidal ringing in the start-up current
+-----------------------------------------------
+In the CI run at commit bf90dfc the start-up bench printed no settling time at
+ss_cold. Its measure looks for the last time that the bias current is 2% away
+from its final value, and the trapezoidal rule kept the measured current
+ringing between 3.28 and 3.96 uA around 3.62 uA long after the bias had
+settled. With Gear's method the current holds at 3.62 uA and the bench gives
+0.69, 0.72 and 0.52 us at tt, ss_cold and ff_hot (signoff sim of startup).
+
 6. Layout
 =========
 

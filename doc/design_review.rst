@@ -160,24 +160,25 @@ CI run whose figures are in the README.
        2 um PMOS switch to VREFP put the d = +1 segment 4 mV high. The DAC
        switches are now 16, 4 and 4 um. `make sweep` converts 64 levels.
      - residue at tt, schematic: dac_step_error_mv -4.08 before, -0.95
-       after (upper step -0.26). convert at tt, schematic: 2.286 LSB. The
-       64-level sweep was not run in this round (signoff/pending).
+       after (upper step -0.26). CI run at commit bf90dfc: code error 1.714,
+       1.000 and 1.429 LSB at tt, ss_cold and ff_hot, dac_step_error_mv
+       -0.87, -0.69 and -0.89. The 64-level sweep was not run
+       (signoff/pending).
    * - V2
      - Noise 297.1 uV at ff_hot and 249.6 uV at tt against 250 uV.
      - high
      - Preamplifier at four times the current with every device four units
        in parallel, input pair at L = 0.18 um to keep the feedback factor.
-     - noise, schematic: 192.6, 175.7, 231.4 uV at tt, ss_cold, ff_hot;
-       236.1 uV at ff, 1.7 V, 85 C. The design target of 212 uV is missed
+     - noise in the CI run at commit bf90dfc, schematic: 195.9, 179.0 and
+       235.3 uV at tt, ss_cold and ff_hot; 236.1 uV at ff, 1.7 V, 85 C. The design target of 212 uV is missed
        at ff_hot (design note 2.6).
    * - V3
      - One mismatch sample at 3.286 LSB against 3 LSB.
      - high
      - V1 first. The input pair is four separate unit instances a side, so
        its mismatch averages as it does in the common-centroid layout.
-     - convert at tt, schematic: 2.286 and 1.571 LSB in samples 1 and 2 of
-       a signoff sim before the DAC switch change. All three samples of the
-       CI run are in the README.
+     - CI run at commit bf90dfc, schematic: 1.000, 1.571 and 1.000 LSB in
+       the three samples, within the 2.5 LSB design target.
    * - V4
      - One trim code moved the offset by 1.8 to 2.3 LSB against 1.6.
      - medium
@@ -196,9 +197,9 @@ CI run whose figures are in the README.
      - Oxide bench of the project's own (row switch_oxide). Gates discharge
        into their bottom plates, and the plates are released three gate
        delays late (design note 4.8).
-     - oxide, schematic: 2.424, 2.448, 2.469 V before; 2.061, 2.012,
-       2.104 V after, still above 1.95 V at the DZ and comparator switches.
-       Listed in signoff/pending.
+     - oxide, schematic: 2.424, 2.448, 2.469 V before; 1.945, 1.933 and
+       2.016 V at tt, ss_cold and ff_hot in the CI run at commit bf90dfc,
+       still above 1.95 V at ff_hot. Listed in signoff/pending.
    * - V6
      - At 1.9 V and -40 C coarse_headroom_v was none, because the sweep
        stopped at 1.7 V.
@@ -214,7 +215,8 @@ CI run whose figures are in the README.
        sweep of 11 points on d = 0 and 3 on each other segment, and a powerup
        bench that ends at the first sample (48 s instead of five
        conversions).
-     - Wall time and CPU of the CI run in the README.
+     - The CI run at commit bf90dfc took 58 minutes on 8 cores and 415 CPU
+       minutes, against 45; listed in signoff/pending.
    * - V8
      - The input bootstrap charged only while INSW was low, so the first
        sample after a long reset was taken with it empty.

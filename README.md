@@ -51,34 +51,51 @@ The macro has the ports in the following table.
 
 ## 3. Results
 
-The table below gives every row of the specification with its figure at each
-corner. All figures are schematic (no part is drawn yet) and come from the
-whole `signoff run signoff/revramp.toml` of the CI run of 2026-12-20 on a
-clean clone. Corners are tt (1.8 V, 27 C), ss_cold
-(1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C).
+The table below gives every row of the specification, and the project's own
+rows, with its figure at each corner. The figures come from the whole
+`signoff run signoff/revramp.toml` of the CI run of 2026-12-20 on a clean
+clone at commit bf90dfc. They are schematic: the core is drawn and signed off
+in signoff/revramp_core.toml, but the benches of this configuration do not
+take its extracted netlist yet (design note 6.1). The one figure on the
+extracted core is the fine decision time of that configuration. Corners are
+tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V,
+85 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Code error after trim, typical (LSB) | at most 3 | 2.286 | | | convert | met |
-| Code error after trim, every corner (LSB) | at most 4 | 2.286 | 1.286 | 2.286 | convert | met |
-| Code error before trim (LSB) | printed | 3 | 1 | 11 | convert | |
-| Trim code | printed | 7 | 8 | 4 | convert | |
-| Code error with mismatch, 3 samples (LSB) | at most 3 | 2.286, 3.286, 2.286 | | | convert | missed in one sample |
-| Inputs beyond the range, distance from code 0 and 1023 | at most 0 | 0, 0 | 0, 0 | 0, 0 | convert | met |
-| Residue deviation (mV) | at most 1.0 | 0.060 | 0.073 | 0.096 | residue | met |
-| Fine ramp margin (%) | at least 20 | 62.9 | 51.0 | 67.7 | residue | met |
+| Code error after trim, typical (LSB) | at most 3 | 1.714 | | | convert | met |
+| Code error after trim, every corner (LSB) | at most 4 | 1.714 | 1.000 | 1.429 | convert | met |
+| Code error before trim (LSB) | printed | 3 | 4 | 3 | convert | |
+| Trim code, offset per code (LSB) | printed | 10, -1.75 | 10, -1.75 | 7, -2.125 | convert | |
+| Code error with mismatch, 3 samples (LSB) | at most 3 | 1.000, 1.571, 1.000 | | | convert | met |
+| Inputs beyond the range, distance from code 0 and 1023 | at most 0 | 0, 0 | 0, 0 | 0, 0 | convert | met, and 0, 0 in every sample |
+| Residue deviation (mV) | at most 1.0 | 0.218 | 0.089 | 0.095 | residue | met |
+| Fine ramp margin (%) | at least 20 | 61.0 | 44.0 | 67.3 | residue | met |
+| DAC step error (mV) | printed | -0.87 | -0.69 | -0.89 | residue | |
 | Coarse headroom (V) | at least 1.4 | 1.592 | 1.533 | 1.644 | sources | met |
-| Input-referred noise, estimate (uV rms) | at most 250 | 249.6 | 213.2 | 297.1 | noise | missed at ff_hot |
-| Power (mW) | at most 0.8 | 0.2645 | | | power | met |
-| CMFB phase margin (deg) | at least 45 | 52.9 | 53.5 | 54.1 | cmfb | met |
-| Bias start-up (us) | at most 10 | 0.70 | 0.79 | 0.52 | startup | met |
+| Input-referred noise, estimate (uV rms) | at most 250 | 195.9 | 179.0 | 235.3 | noise | met |
+| Power (mW) | at most 0.8 | 0.462 | | | power | met |
+| CMFB phase margin (deg) | at least 45 | 52.1 | 51.4 | 54.8 | cmfb | met |
+| Bias start-up (us) | at most 10 | 0.69 | 0.72 | 0.52 | startup | met after the bench fix |
+| First sample after a held reset, VO - VIN (mV) | at most 0.49 | 0.000 | 0.015 | 0.005 | powerup | met |
+| Switch device voltage (V) | at most 1.95 | 1.945 | 1.933 | 2.016 | oxide | missed at ff_hot |
+| Fine decision time, extracted core (ns) | at most 5.5 | 4.299 | 5.132 | 4.204 | decision | met |
 | SNDR, SFDR, model agreement | 50 dB, 60 dB, 2 LSB | | | | model | not built |
 | Logic bench, reset test, flow | | | | | logic, flow | not built |
 
 The stretch rows are missed: the noise estimate is above 150 uV rms at every
-corner, and SNDR waits for the model. A conversion on transistors takes about
-220 s of CPU on one core (cpu_s_per_conversion of convert at tt), and the
-whole CI run took 61 minutes on 8 cores.
+corner, and SNDR waits for the model. The fine decision time comes from
+`signoff run signoff/revramp_core.toml` in the same CI run.
+
+That CI run ended in SIGNOFF FAIL for two items. The start-up bench's
+measure found no last crossing at ss_cold, because the trapezoidal rule left
+a 10% ringing in the measured bias current, and the planted start-up fault
+could not turn that row from passing to failing. The bench now integrates
+with Gear's method, and `signoff sim signoff/revramp.toml startup` then gave
+the start-up figures in the table (0.69, 0.72 and 0.52 us). No whole CI run
+was made after that change. The run took 58 minutes on 8 cores and
+415 minutes of CPU (user and system), with 190 to 220 s of CPU a conversion,
+against 45 minutes.
 
 ## 4. Production trim
 
