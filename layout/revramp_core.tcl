@@ -108,8 +108,8 @@ mos xmirin   p MIRROR   MIRROR   VDD      1     0.25
 mos xmirout  p DET      MIRROR   VDD      1     0.25
 mos xcrstbn  n CRSTB    CRST     VSS      0.42  0.15
 mos xcrstbp  p CRSTB    CRST     VDD      0.84  0.15
-mos xholdn   n HOLD     CRST     DET      1.5   0.15
-mos xholdp   p HOLD     CRSTB    DET      1.5   0.15
+mos xholdn   n DET      CRST     HOLD     1.5   0.15
+mos xholdp   p DET      CRSTB    HOLD     1.5   0.15
 cap xhold      HOLD     VSS               2.6   2.6
 mos xcorp    n INP      HOLD     CTAIL    0.42  2
 mos xcorn    n INN      VCM      CTAIL    0.42  2
@@ -119,8 +119,8 @@ mos xinv2p   p DETB     DET      VDD      0.84  0.15
 mos xinv3n   n CMP      DETB     VSS      1     0.15
 mos xinv3p   p CMP      DETB     VDD      2     0.15
 
-place n {xcorp xcorn xdetp xdetn xdetp xdetn xholdn xinv2n xinv3n xhold xctail* xcrstbn xrefa xrefb}
-place p {{at xdetp} xmirin xmirout xholdp xinv2p xinv3p xcrstbp}
+place n {xctail* xrefa xrefb xhold xcorp xcorn xdetp xdetn xdetp xdetn xholdn xinv2n xinv3n xcrstbn}
+place p {{at xholdn} xmirin xmirout xholdp xinv2p xinv3p xcrstbp}
 
 #---------------------------------------- comparator switches and select
 block xcmp {ANT e1 CMP cmp VC VC VCM VCM VANT VANT CRST CRST IBPRE IBPRE IBTHR IBTHR}
@@ -230,8 +230,10 @@ mos xstbxp1  p STBX     DONE     VDD      0.84  0.15
 mos xstbn    n STB      STBX     VSS      1     0.15
 mos xstbp    p STB      STBX     VDD      2     0.15
 
-place n {xcmpbn xset1n1 xset1n0 xq1n1 xq1n0 xset2n2 xset2n1 xset2n0 xq2n1 xq2n0}
-place p {xcmpbp xset1p0 xset1p1 xq1p0 xq1p1 xset2p0 xset2p1 xset2p2 xq2p0 xq2p1}
+place n {xcmpbn xset1n1 xset1n0 xq1n1 xq1n0 xset2n2 xset2n1 xset2n0 xq2n1 xq2n0
+    xe2xn3 xe2xn2 xe2xn1 xe2xn0 xsxn2 xsxn1 xsxn0}
+place p {xcmpbp xset1p0 xset1p1 xq1p0 xq1p1 xset2p0 xset2p1 xset2p2 xq2p0 xq2p1
+    xe2xp0 xe2xp1 xe2xp2 xe2xp3 xsxp0 xsxp1 xsxp2}
 
 #---------------------------------------- coarse ramp source
 block xi1 {OUT VO EN e1 ENB e1b IREF IBCRS}
@@ -800,11 +802,11 @@ proc draw_row {row y dir} {
 # Tracks are given to nets from left to right, each on the lowest free track.
 # The comparator's high-impedance nets keep the tracks on either side empty,
 # which takes most of the coupling off them.
-set quiet {xcmp/xthr/DET xcmp/OUTP xcmp/OUTN}
+set quiet {xcmp/xthr/DET xcmp/xthr/DETB xcmp/OUTP xcmp/OUTN}
 
 # The comparator's slow nets take the tracks next to the NMOS row first, which
 # shortens the most of their wires.
-set first {xcmp/xthr/DET xcmp/OUTP xcmp/OUTN cmp xcmp/xthr/DETB}
+set first {xcmp/xthr/DET xcmp/xpre/TAIL xcmp/OUTP xcmp/OUTN cmp xcmp/xthr/DETB xcmp/xthr/MIRROR}
 
 proc plan_tracks {stubs} {
     set spans [dict create]
@@ -923,16 +925,32 @@ foreach elements $band_elements band $bands x_end $band_end stubs $band_stubs {
     lassign [plan_tracks $stubs] tracks track_count
     set channel_y0 [expr {$base + $top_n + 0.8}]
 
-    # Each block's PMOS row sits just above the highest track that passes it
+    # extent of each block's PMOS devices
+    set p_span [dict create]
+    foreach element [dict get $elements p] {
+        lassign $element key unit x
+        set owner [dict get $device($key) block]
+        set right [expr {$x + [element_width $key $unit]}]
+        if {[dict exists $p_span $owner]} {
+            lassign [dict get $p_span $owner] left far
+            set x [expr {min($left, $x)}]
+            set right [expr {max($far, $right)}]
+        }
+        dict set p_span $owner [list $x $right]
+    }
+
+    # Each block's PMOS row sits just above the highest track that passes its
+    # PMOS devices. Tracks that end before them may run on under the well.
     set p_row_of [dict create]
     set block_x1 [dict create]
     foreach name $band next [lrange $band 1 end] {
         set x1 [expr {$next eq "" ? $x_end : [dict get $block_x0 $next] - 1.0}]
         dict set block_x1 $name $x1
+        lassign [dict get $p_span $name] p_x0 p_x1
         set top 0
         dict for {net info} $tracks {
             lassign $info track lo hi
-            if {$hi + 1.5 > [dict get $block_x0 $name] - 1.0 && $lo - 1.5 < $x1} {
+            if {$hi + 1.0 > $p_x0 && $lo - 1.0 < $p_x1} {
                 set top [expr {max($top, $track)}]
             }
         }
