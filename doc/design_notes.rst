@@ -336,6 +336,107 @@ at code 8 (0.65 V, ss_cold, schematic). How the sharper edge upsets the fine
 source at low I2 is not found yet. The drawn core has more than 10 fF of
 wiring on both nets.
 
+6.4 A low threshold row lifted the preamplifier outputs
+-------------------------------------------------------
+The threshold stage's PMOS row sat above all 16 tracks that passed the block,
+so every stub from it to DET, DETB, MIRROR and CMP crossed the whole channel.
+Each block's PMOS row now sits above the tracks that pass its own PMOS
+devices, which in the threshold stage stand after the detector pair. When the
+threshold nets were also given the lowest tracks, OUTP and OUTN had to pass
+above them, moved from tracks 4 and 7 to 10 and 13 and gained 20 and 9 fF of
+wiring, and fine_decision stayed at 4.29 ns at tt (decision bench on the
+extracted core). The outputs keep their low tracks, so the threshold row now
+sits above track 12 instead of 15. The input pair's tail had the top track,
+and its stubs from the pair crossed both outputs. It now takes the lowest
+track, which cut its wiring from 235 to 146 fF and its coupling to OUTP and
+OUTN from 22 and 25 fF to 18 fF each.
+
+6.5 DET keeps 10 fF of wiring
+-----------------------------
+Removing the wiring capacitance of one net at a time from the extracted core
+showed which nets slow the fine decision. The table gives the wiring of each
+net on the core as first drawn and the time that removing it gained at tt
+(decision bench on the extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Gain (ns)
+   * - DET
+     - 9.8
+     - 0.80
+   * - OUTP and OUTN
+     - 107 and 114
+     - 0.59
+   * - DETB
+     - 6.6
+     - 0.35
+   * - Every net inside the phase latch
+     - 30.6 on SET2B, 20.9 on SET1B
+     - 0.30
+   * - CMP
+     - 13.5
+     - 0.17
+   * - MIRROR
+     - 7.5
+     - 0.11
+
+The detector pair is now followed directly by the rest of the threshold
+stage, whose tail and reference devices fill the gap at the end of the
+preamplifier's NMOS row, and DETB keeps its neighbouring tracks empty. The set-2 chain of
+the phase latch (SET2B to Q2, E2X and SX) is placed in one run. The table
+compares the core before and after (signoff runs of signoff/revramp_core.toml).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - fine_decision at tt (ns)
+     - 4.30
+     - 4.16
+   * - fine_decision at ss_cold (ns)
+     - 5.13
+     - 4.92
+   * - fine_decision at ff_hot (ns)
+     - 4.20
+     - 4.08
+   * - DET wiring (fF)
+     - 9.8
+     - 9.8
+   * - OUTP and OUTN wiring (fF)
+     - 107 and 114
+     - 106 and 108
+   * - SET2B wiring (fF)
+     - 30.6
+     - 18.9
+   * - Size (um)
+     - 665 by 120
+     - 647 by 120
+
+DET stayed between 9.3 and 10.9 fF in every arrangement tried, and removing
+its wiring still gains 0.78 ns at tt. Its wire is a 16 um metal3 track, three
+metal4 stubs of about 10 um down from the PMOS row and 15 um of metal2, and
+another 4 fF couples to DETB, HOLD, CRSTB and MIRROR beside and inside the
+small devices. A DET of a few micrometres needs the detector's NMOS and PMOS
+devices side by side, which the channel between the rows does not allow.
+Turning the hold switches so that DET sits on their drain side changed
+nothing and was undone. Placing the E1X gates of the phase latch beside SET1B
+gave a coarse decision of 4.46 ns at tt but a fine decision of 4.23 ns
+(decision bench on the extracted core), so it was not kept. The coarse decision of the present core is 4.56 ns at tt and
+5.22 ns at ss_cold, against 4.26 and 5.24 ns before, and the cause of the
+slower figure at tt is not found.
+
+The layout alone leaves the decision 1.8 ns slower than the schematic at tt.
+The detector pair and its mirror were widened in place in the present
+extracted netlist, which stands for a schematic change that is not made.
+fine_decision came out at 3.64 ns at tt and 4.45 ns at ss_cold for twice the
+width, and 3.54 and 4.37 ns for three times (decision bench on the extracted
+core).
+
 7. Crossed corners
 ==================
 

@@ -95,7 +95,8 @@ mos xclampp  n OUTP     OUTP     OUTN     1     0.15  4
 mos xclampn  n OUTN     OUTN     OUTP     1     0.15  4
 
 place n {xbias xpref xrefa xrefb xcmfba* xcmfbb* xcmfbc* xcmfbd* xtaila* xtailb*
-    dummy1 xinp1 xinn1 xinn2 xinp2 xinp3 xinn3 xinn4 xinp4 dummy2 {spread xclampp xclampn} xsensep xsensen}
+    dummy1 xinp1 xinn1 xinn2 xinp2 xinp3 xinn3 xinn4 xinp4 dummy2 {spread xclampp xclampn} xsensep xsensen
+    {from xcmp/xthr xctail* xrefa xrefb}}
 place p {xpdiode xpcma xpcmb {at dummy1} {spread xloadp xloadn} {spread xsrcp xsrcn}}
 
 #---------------------------------------- threshold detector
@@ -108,8 +109,8 @@ mos xmirin   p MIRROR   MIRROR   VDD      1     0.25
 mos xmirout  p DET      MIRROR   VDD      1     0.25
 mos xcrstbn  n CRSTB    CRST     VSS      0.42  0.15
 mos xcrstbp  p CRSTB    CRST     VDD      0.84  0.15
-mos xholdn   n DET      CRST     HOLD     1.5   0.15
-mos xholdp   p DET      CRSTB    HOLD     1.5   0.15
+mos xholdn   n HOLD     CRST     DET      1.5   0.15
+mos xholdp   p HOLD     CRSTB    DET      1.5   0.15
 cap xhold      HOLD     VSS               2.6   2.6
 mos xcorp    n INP      HOLD     CTAIL    0.42  2
 mos xcorn    n INN      VCM      CTAIL    0.42  2
@@ -119,7 +120,7 @@ mos xinv2p   p DETB     DET      VDD      0.84  0.15
 mos xinv3n   n CMP      DETB     VSS      1     0.15
 mos xinv3p   p CMP      DETB     VDD      2     0.15
 
-place n {xctail* xrefa xrefb xhold xcorp xcorn xdetp xdetn xdetp xdetn xholdn xinv2n xinv3n xcrstbn}
+place n {xcorp xcorn xdetp xdetn xdetp xdetn xholdn xinv2n xinv3n xcrstbn xhold}
 place p {{at xholdn} xmirin xmirout xholdp xinv2p xinv3p xcrstbp}
 
 #---------------------------------------- comparator switches and select
@@ -475,6 +476,18 @@ foreach band $bands {
                 } elseif {[lindex $entry 0] eq "spread"} {
                     set keys [lmap local [lrange $entry 1 end] {string cat $name / $local}]
                     foreach pick [spread [lsort -unique $keys]] { put_unit $row {*}$pick }
+                } elseif {[lindex $entry 0] eq "from"} {
+                    # NMOS units of another block, placed in a gap of this one.
+                    # A PMOS unit would keep its own block's row height.
+                    set other [lindex $entry 1]
+                    foreach local [lrange $entry 2 end] {
+                        if {[string index $local end] eq "*"} {
+                            set key $other/[string range $local 0 end-1]
+                            while {[llength [dict get $queue $key]]} { put_unit $row {*}[take $key] }
+                        } else {
+                            put_unit $row {*}[take $other/$local]
+                        }
+                    }
                 } elseif {[string index $entry end] eq "*"} {
                     set key $name/[string range $entry 0 end-1]
                     while {[llength [dict get $queue $key]]} { put_unit $row {*}[take $key] }
@@ -805,7 +818,8 @@ proc draw_row {row y dir} {
 set quiet {xcmp/xthr/DET xcmp/xthr/DETB xcmp/OUTP xcmp/OUTN}
 
 # The comparator's slow nets take the tracks next to the NMOS row first, which
-# shortens the most of their wires.
+# shortens the most of their wires. The tail goes first too, because its stubs
+# from the input pair would otherwise cross both outputs.
 set first {xcmp/xthr/DET xcmp/xpre/TAIL xcmp/OUTP xcmp/OUTN cmp xcmp/xthr/DETB xcmp/xthr/MIRROR}
 
 proc plan_tracks {stubs} {
