@@ -54,9 +54,14 @@ xxa   LXSEL_A xok VSS VSS VDD VDD XCON_A sky130_fd_sc_hd__and2_1
 xxb   LXSEL_B xok VSS VSS VDD VDD XCON_B sky130_fd_sc_hd__and2_1
 
 * The sampling set closes its summing switch in the late high half and holds it
-* through S in the low half.
-xsa   LSUM_A hh LSMP_A S VSS VSS VDD VDD SUM_A sky130_fd_sc_hd__a22o_1
-xsb   LSUM_B hh LSMP_B S VSS VSS VDD VDD SUM_B sky130_fd_sc_hd__a22o_1
+* through S in the low half. S rises up to a nanosecond after hh falls, so the
+* hold is bridged until tap 1. A gap of 0.3 ns let the bootstrap lose a tenth
+* of its charge and the switch went resistive at ss_cold.
+xbr   a1   a4 VSS VSS VDD VDD bridge sky130_fd_sc_hd__and2_1   $ late high half, to tap 1 after the edge
+xsa   LSUM_A hh LSMP_A S LSMP_A bridge VSS VSS VDD VDD sum_an sky130_fd_sc_hd__a222oi_1
+xsb   LSUM_B hh LSMP_B S LSMP_B bridge VSS VSS VDD VDD sum_bn sky130_fd_sc_hd__a222oi_1
+xsai  sum_an VSS VSS VDD VDD SUM_A sky130_fd_sc_hd__inv_1
+xsbi  sum_bn VSS VSS VDD VDD SUM_B sky130_fd_sc_hd__inv_1
 
 *---------------------------------------- capacitor set A
 xta   LTOV_A dok VSS VSS VDD VDD TOV_A sky130_fd_sc_hd__and2_1

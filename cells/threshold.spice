@@ -11,10 +11,10 @@ xrefa   VCMO   VCMO   VSS    VSS sky130_fd_pr__nfet_01v8 w=4    l=0.45 ad=1.16  
 xrefb   VCMO   VCMO   VSS    VSS sky130_fd_pr__nfet_01v8 w=4    l=0.45 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ second unit, 2.5 uA each
 
 *---------------------------------------- detector
-xdetn   DET    INN    VSS    VSS sky130_fd_pr__nfet_01v8 w=6    l=0.45 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ 1.5 reference units, 3.75 uA at balance
-xdetp   MIRROR INP    VSS    VSS sky130_fd_pr__nfet_01v8 w=6    l=0.45 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ matches xdetn
-xmirin  MIRROR MIRROR VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small, DET is the critical node
-xmirout DET    MIRROR VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ matches xmirin
+xdetn   DET    INN    VSS    VSS sky130_fd_pr__nfet_01v8 w=18   l=0.45 ad=5.22  as=5.22  pd=36.58 ps=36.58 $ 4.5 reference units, 11 uA at balance, so DET slews past its 10 fF of wiring
+xdetp   MIRROR INP    VSS    VSS sky130_fd_pr__nfet_01v8 w=18   l=0.45 ad=5.22  as=5.22  pd=36.58 ps=36.58 $ matches xdetn
+xmirin  MIRROR MIRROR VDD    VDD sky130_fd_pr__pfet_01v8 w=3    l=0.25 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ scaled with the detector
+xmirout DET    MIRROR VDD    VDD sky130_fd_pr__pfet_01v8 w=3    l=0.25 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ matches xmirin
 
 *---------------------------------------- offset correction
 * While CRST is high the detector drives HOLD, and the correction pair nulls the

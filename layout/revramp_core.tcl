@@ -103,10 +103,10 @@ place p {xpdiode xpcma xpcmb {at dummy1} {spread xloadp xloadn} {spread xsrcp xs
 block xcmp/xthr {INP xcmp/OUTP INN xcmp/OUTN CMP cmp VCMO IBTHR VCM VCM CRST CRST}
 mos xrefa    n VCMO     VCMO     VSS      4     0.45
 mos xrefb    n VCMO     VCMO     VSS      4     0.45
-mos xdetn    n DET      INN      VSS      6     0.45  1 2
-mos xdetp    n MIRROR   INP      VSS      6     0.45  1 2
-mos xmirin   p MIRROR   MIRROR   VDD      1     0.25
-mos xmirout  p DET      MIRROR   VDD      1     0.25
+mos xdetn    n DET      INN      VSS      18    0.45  1 2
+mos xdetp    n MIRROR   INP      VSS      18    0.45  1 2
+mos xmirin   p MIRROR   MIRROR   VDD      3     0.25
+mos xmirout  p DET      MIRROR   VDD      3     0.25
 mos xcrstbn  n CRSTB    CRST     VSS      0.42  0.15
 mos xcrstbp  p CRSTB    CRST     VDD      0.84  0.15
 mos xholdn   n HOLD     CRST     DET      1.5   0.15
