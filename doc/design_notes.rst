@@ -298,18 +298,26 @@ settled. With Gear's method the current holds at 3.62 uA and the bench gives
 6. Layout
 =========
 
-6.1 The drawn core fails a residue cycle at ss_cold
----------------------------------------------------
-With the extracted core, the tester conversions at tt and ff_hot gave offsets
-of -0.75 and -5.25 LSB at code 8, but at ss_cold 0.65 V read 107 instead of
-256. One residue cycle of 0.65 V on the d = -1 segment at ss_cold came out at
-0.7746 V against 0.9091 V on the schematic. The coarse decision took about
-6 ns, so VO peaked at 1.25 V instead of 1.08 V, and in the fine phase VO then
-fell at about 70 mV/ns while the core itself sank only 3.9 uA (a probe in
-series with its VO pin). The path that discharges VO lies outside the core
-and only opens at that high VO; it is not found yet. Until it is, the models
-configuration simulates the schematic core, and the drawn core is judged in
-its own configuration.
+6.1 The summing switch of the sampling set opened at the falling edge
+---------------------------------------------------------------------
+With the extracted core, a residue cycle of 0.65 V on the d = -1 segment at
+ss_cold came out at 0.7746 V against 0.9091 V on the schematic, and the
+tester conversions read 0.65 V as 126 at trim code 8. The sampling set holds
+its summing switch through hh in the high half and through S in the low
+half. The drawn core's S rose 1.0 ns after the falling clock edge, against
+0.6 ns on the schematic, while hh fell at 0.5 ns, so SUM of the sampling set
+dropped for about 0.3 ns. The gate of the bootstrapped switch was pulled
+down and came back at 1.83 V instead of 1.94 V, which at ss_cold left the
+switch carrying its 50 uA with 0.6 V across it. X of the sampling set then
+followed VO instead of staying on VCM, VO ramped against a lighter load and
+overshot to 1.29 V, and in the fine phase the set returned that charge
+(probes in series with every block on VO, residue cycle at ss_cold). The
+schematic passed with 0.1 ns to spare. The driver now holds SUM of the
+sampling set from the falling edge to tap 1 as well, so S can arrive up to
+2.5 ns late. SUM stays at the supply through the edge and the bootstrap at
+1.94 V, and the tester conversions at ss_cold then read 0.65 V as 240 at
+code 8 and 255 at code 0 (signoff sim of residue at ss_cold on the extracted
+core).
 
 6.2 Wiring doubles the comparator's decision time
 -------------------------------------------------
@@ -431,11 +439,13 @@ gave a coarse decision of 4.46 ns at tt but a fine decision of 4.23 ns
 slower figure at tt is not found.
 
 The layout alone leaves the decision 1.8 ns slower than the schematic at tt.
-The detector pair and its mirror were widened in place in the present
-extracted netlist, which stands for a schematic change that is not made.
-fine_decision came out at 3.64 ns at tt and 4.45 ns at ss_cold for twice the
-width, and 3.54 and 4.37 ns for three times (decision bench on the extracted
-core).
+The detector pair and its mirror were widened in place in the extracted
+netlist first, which gave a fine decision of 3.64 ns at tt and 4.45 ns at
+ss_cold for twice the width, and 3.54 and 4.37 ns for three times (decision
+bench on the extracted core). The detector and its mirror are now three
+times as wide in the schematic and the layout, at 11 uA a side, and the core
+decides in 3.60, 4.36 and 3.44 ns at tt, ss_cold and ff_hot (signoff run of
+signoff/revramp_core.toml).
 
 7. Crossed corners
 ==================
