@@ -295,6 +295,71 @@ ringing between 3.28 and 3.96 uA around 3.62 uA long after the bias had
 settled. With Gear's method the current holds at 3.62 uA and the bench gives
 0.69, 0.72 and 0.52 us at tt, ss_cold and ff_hot (signoff sim of startup).
 
+5.7 Device bypass moved the residues
+------------------------------------
+A conversion spends most of its CPU time evaluating the device models. With
+`.option acct`, the tester conversion of 0.65 V at trim code 8 took 209 s of
+analysis at tt, of which 160 s went to loading the matrix, 22 s to factoring,
+6 s to solving and 1.2 s to the operating point. It took 9281 time points,
+2612 of them rejected, and 42037 Newton iterations. The Icarus thread of
+d_cosim had used less than 0.2% of the process's CPU time when it was read
+from /proc during the convert run at tt, and the bridge costs next to nothing.
+With itl4=50 the run gave the same 42037 iterations. No step is cut for a
+Newton failure, and the rejected points come from the truncation error.
+
+ngspice leaves device bypass off. With `.option bypass=1` the same deck took
+130 s instead of 208 s and read the same code, and the convert bench at tt
+(signoff sim of convert) gave the same tester record (259, 771, 273 and 785),
+trim code 10 and the same eight codes. In the residue bench at tt (signoff sim
+of residue) the same option moved single residues
+by up to 0.61 mV against the CI run at commit bf90dfc, whose cells and benches
+are those of today. The cycle that moved most (set A, d = 0, VIN 0.75 V) was
+run again without bypass and gave the CI residue to seven digits, and with
+bypass it gave 0.61 mV less and took 31.0 s of CPU against 29.6 s. The table
+below compares the residue figures of the two bench runs.
+
+=========================  ==============  ============
+Figure                     Without bypass  With bypass
+=========================  ==============  ============
+deviation_mv               0.2183          0.5992
+dac_step_error_mv          -0.867          -0.805
+step_error_a_upper_mv      -0.161          -0.251
+gain_a                     1.99850         1.99924
+handover_margin_mv         51.37           51.46
+=========================  ==============  ============
+
+The convert bench at ss_cold with bypass (signoff sim of convert) read the
+code 0 tester conversions 2 codes higher (276 and 788) than the CI run and
+levels 1 and 4 five codes higher (151 and 590), and its code error of 4.857 LSB
+missed the 4 LSB limit, against 1.000 LSB in the CI run. Bypass is therefore
+not used in any bench.
+
+The other settings were tried on the first 600 ns of the tester conversion,
+with bypass, and each changed the work by too little to pay for a new check.
+The table below gives the counts of each run.
+
+=================================  ===========  ==========
+Setting                            Time points  Iterations
+=================================  ===========  ==========
+as the conversion decks            2497         11281
+xtrtol=10                          2497         11281
+abstol=1e-11                       2504         11187
+tmax 5 ns                          2364         11058
+`.option interp`, no `.save`       2497         11281
+input gates as 1 Ohm resistors     2494         10955
+=================================  ===========  ==========
+
+The powerup deck spends 3000 ns in reset at a 2 ns step limit. With a limit of
+5 ns and 20 ns it took 46 s and 37 s of CPU against 61 s, but the sample
+error came out 0.038 and 0.051 mV instead of 0.000 mV, and without a limit it
+took 130 s. The limit stays at 2 ns. A conversion simulates 20 ns before the
+first clock edge and 4 ns after its last measure, about 1% of the run, and no
+idle time was cut.
+
+The machine was shared with other runs while these were made, and the same
+deck took between 27 and 54 s of CPU at different times. The tables therefore
+give counts, and the seconds compare runs made under the same load.
+
 6. Layout
 =========
 
