@@ -52,7 +52,7 @@ xinv_dzl_p    dz_late    dz_buf     VDD       VDD       sky130_fd_pr__pfet_01v8 
 *---------------------------------------- capacitors
 xc1           x         b1        sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62  $ 500 fF with perimeter
 xc2           x         VO        sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62  $ matches C1
-xc_os         x         bos       sky130_fd_pr__cap_mim_m3_1 w=4     l=4      $ 35 fF, matched to the fine overshoot
+xc_os         x         bos       sky130_fd_pr__cap_mim_m3_1 w=4.56  l=4.56   $ 45 fF, matched to the drawn core's fine overshoot
 
 cwire_x  x  VSS 8f   $ wire estimate, summing node and top plates
 cwire_b1 b1 VSS 12f  $ wire estimate, bottom plate strap and M3 to substrate

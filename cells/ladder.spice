@@ -33,7 +33,7 @@ xr_bot3   bot2      VREFN     VSS sky130_fd_pr__res_high_po w=1.41 l=129.6
 *---------------------------------------- anticipation tap
 * VANT carries no DC current, so this strap sets delta alone. Move its first
 * node to another fine tap to change delta in 12.5 mV steps.
-xr_ant    tap_50m   VANT      VSS sky130_fd_pr__res_high_po w=1.41 l=7.53  $ delta = 50 mV
+xr_ant    tap_87m5  VANT      VSS sky130_fd_pr__res_high_po w=1.41 l=7.53  $ delta = 87.5 mV, for the drawn core's coarse delay
 
 *---------------------------------------- decoupling
 xc_thh  VTHH  VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF against latch kickback
