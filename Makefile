@@ -69,24 +69,24 @@ convert: rtl
 # Each prints its figures; the results are recorded in doc/design_notes.rst.
 STUDY_CORNERS ?= ss_cold ff_hot
 
-crossings: all
+crossings: all layout
 	for bench in sources cmfb startup noise; do \
 	  signoff sim benches/crossings.toml $$bench --out build/crossings/$$bench || exit 1; \
 	done
 
-trim-room: all
+trim-room: all layout
 	for corner in $(STUDY_CORNERS); do \
 	  signoff sim benches/studies.toml trim_at_room --corner $$corner --out build/studies/trim_at_room_$$corner || exit 1; \
 	done
 
-offset: all
+offset: all layout
 	for corner in $(STUDY_CORNERS); do for sign in high low; do \
 	  signoff sim benches/studies.toml offset_$$sign --corner $$corner --out build/studies/offset_$${sign}_$$corner || exit 1; \
 	done; done
 
 #---------------------------------------- long DC sweep, outside CI
 # About 4 CPU minutes a conversion. WORKERS caps the parallel ngspice runs.
-sweep: rtl
+sweep: rtl layout
 	SWEEP_LEVELS=$(LEVELS) $(if $(WORKERS),SWEEP_WORKERS=$(WORKERS)) \
 	  signoff sim benches/sweep.toml sweep --corner $(CORNER)
 

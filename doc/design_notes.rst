@@ -406,8 +406,9 @@ earlier versions alike, 274 with every wire estimate of the core put back,
 and 274 with only the 10 fF estimates on E1 and E2 put back. The E1 and E2
 drivers are now half as wide (1 and 2 um), which gave 274 at code 0 and 260
 at code 8 (0.65 V, ss_cold, schematic). How the sharper edge upsets the fine
-source at low I2 is not found yet. The drawn core has more than 10 fF of
-wiring on both nets.
+source at low I2 is not found yet. The summing-switch race of note 6.1 was
+found later and also depends on when S rises against hh. Whether it was the
+cause here was not tested, so the drivers stay at half width.
 
 6.4 A low threshold row lifted the preamplifier outputs
 -------------------------------------------------------
@@ -511,6 +512,24 @@ bench on the extracted core). The detector and its mirror are now three
 times as wide in the schematic and the layout, at 11 uA a side, and the core
 decides in 3.60, 4.36 and 3.44 ns at tt, ss_cold and ff_hot (signoff run of
 signoff/revramp_core.toml).
+
+6.6 The lowest trim codes did not end the fine phase
+----------------------------------------------------
+With the drawn core in every bench, the tester conversions read 0.65 V as 127
+at trim code 0 at tt and at ss_cold, about 130 LSB low, while code 8 read 246
+and 249. The coarse decision of the drawn core takes 3.9 to 4.6 ns, so the
+handover left vX 110, 85 and 135 mV above VCM at tt, ss_cold and ff_hot, and
+the fine ramp of a d = -1 cycle at code 8 ended 51, 67 and 41 ns after the
+falling edge (one residue cycle of 0.65 V at each corner). At code 0 the fine
+current is 0.43 times as large, and the ramp ran past the end of the low
+half. Three changes were made. The anticipation step is 87.5 mV instead of
+50 mV, which takes about 90 mV of vO off every fine ramp. The correction
+capacitor is 45 fF instead of 35 fF, because the trim had solved codes 2 to 4
+against the drawn core's larger fine overshoot. The tester conversions are
+taken at codes 4 and 12, where the fine current is at least 0.68 times that
+of code 8. The tester records then solved codes 8, 9 and 5 at tt, ss_cold and
+ff_hot, at 3.1, 2.9 and 3.6 LSB a code (hand runs of the four tester
+conversions on the extracted core at commit 7f02645).
 
 7. Crossed corners
 ==================
