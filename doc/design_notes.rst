@@ -526,10 +526,13 @@ half. Three changes were made. The anticipation step is 87.5 mV instead of
 50 mV, which takes about 90 mV of vO off every fine ramp. The correction
 capacitor is 45 fF instead of 35 fF, because the trim had solved codes 2 to 4
 against the drawn core's larger fine overshoot. The tester conversions are
-taken at codes 4 and 12, where the fine current is at least 0.68 times that
-of code 8. The tester records then solved codes 8, 9 and 5 at tt, ss_cold and
-ff_hot, at 3.1, 2.9 and 3.6 LSB a code (hand runs of the four tester
-conversions on the extracted core at commit 7f02645).
+taken at codes 4 and 8, where the fine current is at least 0.68 times that
+of code 8, and code 8 still gives the untrimmed figure. Tester records at
+codes 4 and 12 solved codes 8, 9 and 5 at tt, ss_cold and ff_hot, at 3.1, 2.9
+and 3.6 LSB a code (hand runs of the four tester conversions on the extracted
+core at commit 7f02645). The first CI run with codes 4 and 12 was stopped,
+because the convert bench took its untrimmed error from code 8, which that
+pair no longer holds.
 
 7. Crossed corners
 ==================

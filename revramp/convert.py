@@ -23,7 +23,7 @@ VALID_EDGE = FIRST_EDGE + 11 * PERIOD     # twelfth rising edge
 STOP = VALID_EDGE + 16.0
 LEVELS = [converter.VREFN + step / 7 * (converter.VREFP - converter.VREFN) for step in range(8)]
 TESTER_LEVELS = (0.65, 1.15)
-TESTER_CODES = (12, 4)
+TESTER_CODES = (8, 4)
 UNTRIMMED = 8
 # side: (level, code it must read, trim code that pulls the level furthest into the range)
 BEYOND = {"below": (0.35, 0, 0), "above": (1.45, converter.FULL_SCALE - 1, 15)}

@@ -101,10 +101,10 @@ def test_untrimmable_part_fails(name, words, capsys):
 
 def test_trim_from_converted_tester_points(tmp_path):
     points = convert.tester_points()
-    # code 12: 0.65 V and 1.15 V read 1.75 LSB low; code 4: 14.25 LSB high
-    codes = {(0.65, 12): 254, (1.15, 12): 766, (0.65, 4): 270, (1.15, 4): 782}
+    # code 8: 0.65 V and 1.15 V read 2 LSB high; code 4: 10 LSB high
+    codes = {(0.65, 8): 258, (1.15, 8): 770, (0.65, 4): 266, (1.15, 4): 778}
     code, slope, offsets = convert.trim_from(points, [codes[(level, trim_code)] for _, level, trim_code in points], tmp_path)
     assert slope == pytest.approx(-2.0)
-    assert offsets[12] == pytest.approx(-1.75)
-    assert code == 11
+    assert offsets[8] == pytest.approx(2.25)
+    assert code == 9
     assert (tmp_path / "tester_record.txt").read_text().startswith(trim.HEADER)

@@ -99,15 +99,17 @@ against 45 minutes.
 
 ## 4. Production trim
 
-The tester converts 0.65 V and 1.15 V at trim codes 8 and 0 and writes the
-four codes to a record. `python3 -m revramp.trim RECORD` reads it, fits the
-residue offset as a straight line in the trim code, and prints the code whose
-offset is closest to the ideal quantization error. A record is rejected with a
+The tester converts 0.65 V and 1.15 V at trim codes 4 and 8 and writes the
+four codes to a record. At lower codes the fine ramp of the drawn core cannot
+take back the coarse overshoot within the low half at ss_cold (design note
+6.6). `python3 -m revramp.trim RECORD` reads the record, fits the residue
+offset as a straight line in the trim code, and prints the code whose offset
+is closest to the ideal quantization error. A record is rejected with a
 message and exit status 1 when it has a bad header, a non-numeric field, a
 code outside 0 to 1023 or a missing level, when the offset per code lies
 outside -0.5 to -4 LSB between codes 0 and 8 (scaled by the trim law for other
-pairs), or when the solved code lies outside 0 to 15. A code of 0 or 15 is
-printed with a note.
+pairs, -0.55 to -4.4 LSB between codes 4 and 8), or when the solved code lies
+outside 0 to 15. A code of 0 or 15 is printed with a note.
 
 ## 5. Use
 
