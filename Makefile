@@ -70,7 +70,7 @@ convert: rtl
 STUDY_CORNERS ?= ss_cold ff_hot
 
 crossings: all layout
-	for bench in sources cmfb startup noise; do \
+	for bench in sources cmfb startup noise oxide powerup; do \
 	  signoff sim benches/crossings.toml $$bench --out build/crossings/$$bench || exit 1; \
 	done
 

@@ -133,7 +133,7 @@ doc/design_notes.rst, failures too.
 | Target | What it runs |
 |---|---|
 | `make sweep CORNER=tt LEVELS=64` | production trim, then a DC sweep of LEVELS levels at one corner |
-| `make crossings` | sources, cmfb, startup and noise at six crossed corners |
+| `make crossings` | sources, cmfb, startup, noise, oxide and powerup at six crossed corners |
 | `make trim-room` | the eight levels at ss_cold and ff_hot with the code solved at 27 C |
 | `make offset` | convert with a 2.1 mV comparator offset of each sign at ss_cold and ff_hot |
 | `make layout` | the core's GDS under build/layout |
