@@ -360,6 +360,21 @@ The machine was shared with other runs while these were made, and the same
 deck took between 27 and 54 s of CPU at different times. The tables therefore
 give counts, and the seconds compare runs made under the same load.
 
+5.8 Benches timed out while waiting for cores
+----------------------------------------------
+The first whole CI run with the extracted core (commit 3a6446d) ended in
+SIGNOFF FAIL after 80 minutes of its sign-off, because the convert bench at
+tt and in the second mismatch sample, and the residue bench at tt and
+ss_cold, had not finished within their 60 minute time-outs. The sign-off
+starts every corner of every bench at once, and the corners share the eight
+ngspice slots of the checkout, so some corners got their first core only
+after most of the run. A conversion of the extracted stage took 175 s of CPU
+on an idle machine against 103 s for the schematic stage, and 400 to 450 s
+under full load (hand runs of the tester deck at ss_cold, and the CI run's
+logs). The long benches now have time-outs of 150 and 90 minutes, which
+cover the whole run. The conversions that the run had not finished were then
+completed by hand from the same decks and the same header and cell netlists.
+
 6. Layout
 =========
 
