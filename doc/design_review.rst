@@ -112,12 +112,13 @@ The findings and their state are listed in the following table.
        extracted core into every bench that takes the core from the cell
        list (convert, residue, noise, powerup, startup) at every corner and
        sample.
-     - The case held: the drawn core decides in 4.30 ns at tt against
-       2.34 ns on the schematic (fine_decision of the core's own
-       configuration), and a residue cycle at ss_cold on it came out 135 mV
-       low (design note 6.1). The layout key is left out until that is
-       found, so the benches still simulate the schematic core; listed in
-       signoff/pending.
+     - The case held: the first drawn core decided in 4.30 ns at tt against
+       2.34 ns on the schematic, and a residue cycle at ss_cold on it came
+       out 135 mV low through a race of S against the summing-switch hold
+       (design note 6.1). With the race closed, a detector three times as
+       wide and the anticipation and correction steps set for the drawn core
+       (design note 6.6), the core decides in 3.60, 4.36 and 3.44 ns and
+       every stage bench takes it (CI run at commit 3a6446d).
    * - S2
      - A 13 mV untrimmed offset budget against a trim span of 12 mV; with an
        overshoot growing as the square root of I2, a linear 0.6 to 1.4 DAC
@@ -243,3 +244,103 @@ CI run whose figures are in the README.
      - tests/cases/trim_dac_not_acting.txt, trim_steep_step.txt,
        trim_beyond_code_15.txt, trim_below_code_0.txt and
        trim_at_code_15.txt with their pytest cases.
+
+4. Review of the drawn-core revisions
+=====================================
+
+The changes that the drawn core needed (the anticipation step, the
+correction step, the tester codes, the hold bridge of the summing switch and
+the wider detector) were written into the plan and reviewed by a reviewer who
+had no part in them and who worked only from the specification and the
+changed plan, by hand and without simulation. The review was made after the
+changes were built and before the whole sign-off run. Its findings are listed
+below with the cover that exists. Figures on the extracted core come from the
+CI run at commit 3a6446d, whose timed-out conversions and residue cycles were
+completed by hand from the same decks (design note 5.8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Cover and figure
+   * - D1
+     - One trim code moves the offset by 2.75 to 3.5 LSB, twice the 1.6 mV
+       of the plan, so the half-step residual alone is about 1.5 to 1.8 LSB
+       and the code-error budget adds up to more than 3 LSB at tt.
+     - high
+     - None. The trim step stays listed in signoff/pending (trim_step).
+     - convert code_error_lsb on the extracted core: 1.000, 1.000 and
+       1.857 LSB at tt, ss_cold and ff_hot; 2.857, 1.857 and 1.571 LSB in
+       the three samples (limit 3).
+   * - D2
+     - The noise limit was missed on the first circuit and section 10 gave
+       no new estimate.
+     - high
+     - None needed.
+     - noise on the extracted core: 172.0, 160.3 and 204.5 uV at tt,
+       ss_cold and ff_hot (limit 250, design target 212).
+   * - D3
+     - The correction step is a capacitor ratio and does not follow
+       temperature, while the overshoot moves by -6% and +24% at ss_cold and
+       ff_hot; a part trimmed at 27 C may miss 4 LSB at ff_hot.
+     - medium
+     - None.
+     - make trim-room was not run on the extracted core in this work; listed
+       in signoff/pending (trim_room).
+   * - D4
+     - The linearity budget of the plan was not rescaled to the 45 mV
+       overshoot (I2 times r_o of 90 V, 12 fF of capacitance change on vO).
+     - medium
+     - None in the plan.
+     - residue deviation_mv on the extracted core: 0.073, 0.193 and 0.052 mV at tt, ss_cold
+       and ff_hot (limit 1.0).
+       The high-code output resistance stays listed (fine_source_rout).
+   * - D5
+     - At ss_cold with vO near 1.4 V the fine ramp passes the 66.7 ns limit
+       only at codes 5 and above by the reviewer's estimate, and the trim
+       can still choose lower codes.
+     - medium
+     - None. The trim does not reject a low code.
+     - residue fine_margin_pct at the solved codes: 44.2, 29.0 and 47.9 % at codes 8, 9 and 5
+       (limit 20).
+       A part that solves a code below 5 at ss_cold is not simulated; listed
+       in signoff/pending (low_code_fine_ramp).
+   * - D6
+     - With tester codes 4 and 12 the slope window and the extrapolation to
+       the solved code assume an overshoot proportional to I2.
+     - medium
+     - The tester codes are 4 and 8, so the solved codes (5 to 9) lie within
+       or next to the pair and the window scales by 1.105.
+     - tests/test_trim.py; tester records in the CI run at every corner.
+   * - D7
+     - The hold bridge might keep set A's summing switch closed after the
+       input switch opens at the sampling edge of VIN.
+     - medium
+     - None needed. The bridge is gated by LSMP of the set, which is low in
+       cycles 10, 11 and 0 (smp_a = b_active in the sequencer's decode).
+     - powerup sample_error_mv 0.024, 0.038 and 0.018 mV at tt, ss_cold and
+       ff_hot on the extracted core.
+   * - D8
+     - The handover margin was shown at one level only.
+     - low
+     - None needed.
+     - residue handover_margin_mv over every point of both sets:
+       70, 46 and 91 mV at tt, ss_cold and ff_hot on the extracted core (at least 10 mV by the plan).
+   * - D9
+     - With tester codes 4 and 12 the untrimmed error is no longer taken at
+       the middle code.
+     - low
+     - The tester codes are 4 and 8; the untrimmed error stays at code 8.
+     - convert code_error_untrimmed_lsb: 0.000, 3.000 and 9.000 LSB at tt,
+       ss_cold and ff_hot.
+   * - D10
+     - The wider detector loads the preamplifier and the offset loop was not
+       shown again.
+     - low
+     - None.
+     - cmfb phase margin 55.1, 54.5 and 57.6 deg (schematic preamplifier);
+       the converted levels at every corner and sample above.

@@ -52,50 +52,60 @@ The macro has the ports in the following table.
 ## 3. Results
 
 The table below gives every row of the specification, and the project's own
-rows, with its figure at each corner. The figures come from the whole
-`signoff run signoff/revramp.toml` of the CI run of 2026-12-20 on a clean
-clone at commit bf90dfc. They are schematic: the core is drawn and signed off
-in signoff/revramp_core.toml, but the benches of this configuration do not
-take its extracted netlist yet (design note 6.1). The one figure on the
-extracted core is the fine decision time of that configuration. Corners are
-tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot (1.9 V,
-85 C, low R and C).
+rows, with its figure at each corner. Corners are tt (1.8 V, 27 C), ss_cold
+(1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C). Where a
+bench takes the core, the figure is given on the schematic and on the
+extracted core. The schematic figures of those rows come from the whole CI
+run at commit bf90dfc, before the core was drawn into the benches. The
+extracted figures come from the whole CI run at commit 3a6446d on a clean
+clone. In that run the convert bench at tt and in sample 2, and the residue
+bench at tt and ss_cold, ran past their 60 minute time-outs, and their
+missing conversions and cycles were completed by hand from the same decks,
+header and cell netlists (design note 5.8). The benches marked schematic
+instantiate their blocks from the schematics.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| Code error after trim, typical (LSB) | at most 3 | 1.714 | | | convert | met |
-| Code error after trim, every corner (LSB) | at most 4 | 1.714 | 1.000 | 1.429 | convert | met |
-| Code error before trim (LSB) | printed | 3 | 4 | 3 | convert | |
-| Trim code, offset per code (LSB) | printed | 10, -1.75 | 10, -1.75 | 7, -2.125 | convert | |
-| Code error with mismatch, 3 samples (LSB) | at most 3 | 1.000, 1.571, 1.000 | | | convert | met |
-| Inputs beyond the range, distance from code 0 and 1023 | at most 0 | 0, 0 | 0, 0 | 0, 0 | convert | met, and 0, 0 in every sample |
-| Residue deviation (mV) | at most 1.0 | 0.218 | 0.089 | 0.095 | residue | met |
-| Fine ramp margin (%) | at least 20 | 61.0 | 44.0 | 67.3 | residue | met |
-| DAC step error (mV) | printed | -0.87 | -0.69 | -0.89 | residue | |
-| Coarse headroom (V) | at least 1.4 | 1.592 | 1.533 | 1.644 | sources | met |
-| Input-referred noise, estimate (uV rms) | at most 250 | 195.9 | 179.0 | 235.3 | noise | met |
-| Power (mW) | at most 0.8 | 0.462 | | | power | met |
-| CMFB phase margin (deg) | at least 45 | 52.1 | 51.4 | 54.8 | cmfb | met |
-| Bias start-up (us) | at most 10 | 0.69 | 0.72 | 0.52 | startup | met after the bench fix |
-| First sample after a held reset, VO - VIN (mV) | at most 0.49 | 0.000 | 0.015 | 0.005 | powerup | met |
-| Switch device voltage (V) | at most 1.95 | 1.945 | 1.933 | 2.016 | oxide | missed at ff_hot |
-| Fine decision time, extracted core (ns) | at most 5.5 | 4.299 | 5.132 | 4.204 | decision | met |
-| SNDR, SFDR, model agreement | 50 dB, 60 dB, 2 LSB | | | | model | not built |
-| Logic bench, reset test, flow | | | | | logic, flow | not built |
+| Row | Limit | View | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| Code error after trim, typical (LSB) | at most 3 | schematic | 1.714 | | | convert | met |
+| | | extracted | 1.000 | | | | met |
+| Code error after trim, every corner (LSB) | at most 4 | schematic | 1.714 | 1.000 | 1.429 | convert | met |
+| | | extracted | 1.000 | 1.000 | 1.857 | | met |
+| Code error before trim (LSB) | printed | schematic | 3 | 4 | 3 | convert | |
+| | | extracted | 0 | 3 | 9 | | |
+| Trim code, offset per code (LSB) | printed | schematic | 10, -1.75 | 10, -1.75 | 7, -2.125 | convert | |
+| | | extracted | 8, -3.0 | 9, -2.75 | 5, -3.5 | | |
+| Code error with mismatch, 3 samples (LSB) | at most 3 | schematic | 1.000, 1.571, 1.000 | | | convert | met |
+| | | extracted | 2.857, 1.857, 1.571 | | | | met (codes 7, 7, 7) |
+| Inputs beyond the range, distance from code 0 and 1023 | at most 0 | schematic | 0, 0 | 0, 0 | 0, 0 | convert | met, and in every sample |
+| | | extracted | 0, 0 | 0, 0 | 0, 0 | | met, and in every sample |
+| Residue deviation (mV) | at most 1.0 | schematic | 0.218 | 0.089 | 0.095 | residue | met |
+| | | extracted | 0.073 | 0.193 | 0.052 | | met |
+| Fine ramp margin (%) | at least 20 | schematic | 61.0 | 44.0 | 67.3 | residue | met |
+| | | extracted | 44.2 | 29.0 | 47.9 | | met |
+| Handover margin (mV) | printed | schematic | 51 | 42 | 68 | residue | |
+| | | extracted | 70 | 46 | 91 | | |
+| DAC step error (mV) | printed | schematic | -0.87 | -0.69 | -0.89 | residue | |
+| | | extracted | -0.65 | -0.45 | -0.77 | | |
+| Coarse headroom (V) | at least 1.4 | schematic | 1.592 | 1.533 | 1.644 | sources | met |
+| Input-referred noise, estimate (uV rms) | at most 250 | schematic | 195.9 | 179.0 | 235.3 | noise | met |
+| | | extracted | 172.0 | 160.3 | 204.5 | | met |
+| Power (mW) | at most 0.8 | schematic | 0.527 | | | power | met |
+| CMFB phase margin (deg) | at least 45 | schematic | 55.1 | 54.5 | 57.6 | cmfb | met |
+| Bias start-up (us) | at most 10 | schematic | 0.69 | 0.72 | 0.52 | startup | met |
+| First sample after a held reset, VO - VIN (mV) | at most 0.49 | extracted | 0.024 | 0.038 | 0.018 | powerup | met |
+| Switch device voltage (V) | at most 1.95 | extracted | 1.949 | 1.940 | 2.018 | oxide | missed at ff_hot |
+| Fine decision time of the core (ns) | at most 5.5 | extracted | 3.603 | 4.364 | 3.443 | decision | met |
+| SNDR, SFDR, model agreement | 50 dB, 60 dB, 2 LSB | | | | | model | not built |
+| Logic bench, reset test, flow | | | | | | logic, flow | not built |
 
-The stretch rows are missed: the noise estimate is above 150 uV rms at every
-corner, and SNDR waits for the model. The fine decision time comes from
-`signoff run signoff/revramp_core.toml` in the same CI run.
-
-That CI run ended in SIGNOFF FAIL for two items. The start-up bench's
-measure found no last crossing at ss_cold, because the trapezoidal rule left
-a 10% ringing in the measured bias current, and the planted start-up fault
-could not turn that row from passing to failing. The bench now integrates
-with Gear's method, and `signoff sim signoff/revramp.toml startup` then gave
-the start-up figures in the table (0.69, 0.72 and 0.52 us). No whole CI run
-was made after that change. The run took 58 minutes on 8 cores and
-415 minutes of CPU (user and system), with 190 to 220 s of CPU a conversion,
-against 45 minutes.
+The power, CMFB, start-up, powerup, oxide and decision figures are those of
+the run at 3a6446d. The stretch rows are missed: the noise estimate is above
+150 uV rms at every corner, and SNDR waits for the model. The run at 3a6446d
+took 82 minutes on 8 cores and 536 minutes of CPU (user and system), against
+the 45 minute target, with 400 to 450 s of CPU a conversion under full load.
+Its sign-off ended in SIGNOFF FAIL only through the four time-outs above.
+The time-outs of the long benches now cover the whole run (commit 5317133),
+and no whole CI run was made after that change.
 
 ## 4. Production trim
 
