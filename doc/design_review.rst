@@ -171,15 +171,18 @@ CI run whose figures are in the README.
      - Preamplifier at four times the current with every device four units
        in parallel, input pair at L = 0.18 um to keep the feedback factor.
      - noise in the CI run at commit bf90dfc, schematic: 195.9, 179.0 and
-       235.3 uV at tt, ss_cold and ff_hot; 236.1 uV at ff, 1.7 V, 85 C. The design target of 212 uV is missed
-       at ff_hot (design note 2.6).
+       235.3 uV at tt, ss_cold and ff_hot; 236.1 uV at ff, 1.7 V, 85 C. On
+       the extracted core (CI run at commit 3a6446d) 172.0, 160.3 and
+       204.5 uV, within the 212 uV design target.
    * - V3
      - One mismatch sample at 3.286 LSB against 3 LSB.
      - high
      - V1 first. The input pair is four separate unit instances a side, so
        its mismatch averages as it does in the common-centroid layout.
      - CI run at commit bf90dfc, schematic: 1.000, 1.571 and 1.000 LSB in
-       the three samples, within the 2.5 LSB design target.
+       the three samples. On the extracted core (CI run at commit 3a6446d)
+       2.857, 1.857 and 1.571 LSB, within the limit but above the 2.5 LSB
+       design target in sample 1; listed in signoff/pending.
    * - V4
      - One trim code moved the offset by 1.8 to 2.3 LSB against 1.6.
      - medium
@@ -189,7 +192,9 @@ CI run whose figures are in the README.
        kept spare, less than the spread of corners and a 3-sigma offset, so
        the step can only fall once the overshoot tracks the correction step
        over corners.
-     - convert prints offset_per_code_lsb and trim_code; listed in
+     - convert prints offset_per_code_lsb and trim_code. On the extracted
+       core the step is 3.0, 2.75 and 3.5 LSB at tt, ss_cold and ff_hot and
+       the codes are 8, 9 and 5 (CI run at commit 3a6446d); listed in
        signoff/pending.
    * - V5
      - The bootstrapped TOV switch saw 1.9 to 2.0 V across its oxide at
@@ -217,7 +222,9 @@ CI run whose figures are in the README.
        bench that ends at the first sample (48 s instead of five
        conversions).
      - The CI run at commit bf90dfc took 58 minutes on 8 cores and 415 CPU
-       minutes, against 45; listed in signoff/pending.
+       minutes, against 45. With the extracted core the CI run at commit
+       3a6446d took 82 minutes and 536 CPU minutes; listed in
+       signoff/pending.
    * - V8
      - The input bootstrap charged only while INSW was low, so the first
        sample after a long reset was taken with it empty.
