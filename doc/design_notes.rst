@@ -586,3 +586,39 @@ Only the headroom measure failed, at 1.9 V and -40 C, because its sweep
 stopped at 1.7 V while I1 was still within 2%. The sweep now runs to the
 supply. The residue, convert and powerup benches were not run at the crossed
 corners.
+
+The stage's two shortest benches, oxide (two residue cycles) and powerup (the
+first sample after a held reset), were then run at the same six corners on
+the extracted core (signoff sim of benches/crossings.toml at commit 2dccee4).
+The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Switch device voltage (V)
+     - First sample, VO - VIN (mV)
+   * - ss, 1.9 V, -40 C
+     - 2.070
+     - 0.001
+   * - ss, 1.7 V, 85 C
+     - 1.899
+     - 0.027
+   * - ff, 1.7 V, 85 C, low R and C
+     - 1.826
+     - 0.032
+   * - ff, 1.9 V, -40 C
+     - 2.042
+     - 0.002
+   * - ss, 1.7 V, -40 C, low R and C
+     - 1.912
+     - 0.001
+   * - ff, 1.9 V, 85 C, high R and C
+     - 2.043
+     - 0.025
+
+The first sample holds everywhere. The device voltage exceeds the 1.95 V
+rating at every 1.9 V corner and stays within it at every 1.7 V corner, as
+at ff_hot, so it is the same failure that signoff/pending lists for the
+switch_oxide row. The convert and residue benches were not run at the
+crossed corners.
