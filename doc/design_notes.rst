@@ -584,8 +584,7 @@ The table gives the worst figure of each bench and where it fell.
 
 Only the headroom measure failed, at 1.9 V and -40 C, because its sweep
 stopped at 1.7 V while I1 was still within 2%. The sweep now runs to the
-supply. The residue, convert and powerup benches were not run at the crossed
-corners.
+supply. The residue, convert and powerup benches were not part of that run.
 
 The stage's two shortest benches, oxide (two residue cycles) and powerup (the
 first sample after a held reset), were then run at the same six corners on
