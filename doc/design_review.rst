@@ -63,9 +63,12 @@ The findings and their state are listed in the following table.
      - Without the coarse anticipation, and with the trimmed I2 of ss_cold,
        the low half ran to 66.9 to 69 ns.
      - medium
-     - The comparator's reference is VANT (VCM - 50 mV, a ladder tap) during
-       the coarse ramp and VCM after it.
-     - residue: handover_margin_mv 61.8 mV and fine ramp end 30.9 ns at tt.
+     - The comparator's reference is VANT (a ladder tap, VCM - 50 mV and
+       VCM - 87.5 mV since the core is drawn) during the coarse ramp and VCM
+       after it.
+     - residue: handover_margin_mv 61.8 mV and fine ramp end 30.9 ns at tt
+       (schematic); 70, 46 and 91 mV at tt, ss_cold and ff_hot on the
+       extracted core (CI run at commit 3a6446d).
    * - R5
      - At 1.41 V the residue grew out of range, the coarse phase never ended,
        and a forced S on the capture edge gave codes of 992 to 1022.

@@ -30,9 +30,9 @@ The comparator and both ramp sources form the core (cells/revramp_core.spice).
 It is drawn by layout/revramp_core.tcl, a Magic script on the PDK's device
 generators, and signed off in its own configuration, signoff/revramp_core.toml
 (DRC in Magic and KLayout, LVS in Netgen, and the comparator's fine decision
-time on the extracted core). The benches of signoff/revramp.toml still
-simulate the schematic core (design note 6.1). The other blocks are one SPICE subcircuit a
-file under cells/, and cells/revramp.spice joins them.
+time on the extracted core). Every stage bench of signoff/revramp.toml takes
+the extracted core through its layout key. The other blocks are one SPICE
+subcircuit a file under cells/, and cells/revramp.spice joins them.
 
 ## 2. Ports
 
