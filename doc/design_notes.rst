@@ -621,3 +621,46 @@ rating at every 1.9 V corner and stays within it at every 1.7 V corner, as
 at ff_hot, so it is the same failure that signoff/pending lists for the
 switch_oxide row. The convert and residue benches were not run at the
 crossed corners.
+
+8. Studies
+==========
+
+8.1 Comparator offset of three sigma
+------------------------------------
+The convert bench was run with a 2.1 mV offset of each sign in series with
+the comparator input (3 sigma of the 0.7 mV budget), at ss_cold and ff_hot
+on the extracted core (signoff sim of benches/studies.toml at commit
+2dccee4). Every trim stays two codes or more from either end of the range,
+and every code error is within the 4 LSB of a corner. The table gives the
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and offset
+     - Trim code
+     - Offset per code (LSB)
+     - Code error after trim (LSB)
+     - Before trim (LSB)
+   * - ss_cold, +2.1 mV
+     - 7
+     - -2.75
+     - 2.571
+     - 2
+   * - ss_cold, -2.1 mV
+     - 11
+     - -2.625
+     - 1.000
+     - 8
+   * - ff_hot, +2.1 mV
+     - 4
+     - -3.375
+     - 1.000
+     - 14
+   * - ff_hot, -2.1 mV
+     - 7
+     - -3.375
+     - 1.143
+     - 4
+
+The inputs beyond the range read 0 and 1023 in all four runs.
