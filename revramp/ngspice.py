@@ -16,6 +16,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -39,6 +40,7 @@ FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too 
                    r"unknown subckt|could not find a valid modelname|no such vector|"
                    r"Too (few|many) parameters for subcircuit|Unable to open", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!", re.I | re.M)
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.I)
 VALUE = re.compile(r"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[ \t].*)?$", re.M)
 
 
@@ -63,10 +65,99 @@ def header():
     return f".lib {lib} tt\n.option seed=1 {OPTIONS}\n.temp {temp}\n.param vdd={vdd}\n"
 
 
+def cards(text):
+    """Lines of a SPICE text with comments dropped and continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def spice_number(word):
+    """The value of a SPICE number with its scale suffix (1.5k, 2.3meg, 0.4u)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.lower())
+    if not match:
+        raise SimulationError(f"'{word}' is not a number")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def merge_parallel(text, folder=Path(".")):
+    """The netlist with each group of identical MOSFETs in parallel written as one device.
+
+    An extracted layout gives every finger and unit its own instance, and
+    ngspice then evaluates the model for each of them. Devices with the same
+    model, W, L, gate, bulk and pair of source/drain nets become one device with
+    m = mult = their count: the currents and charges add as before, ngspice
+    scales the junctions by m, so each keeps the group's mean area and perimeter
+    (a finger turned round has its drain and source sides swapped first), and
+    the kit's mismatch scales with 1/sqrt(w mult) as for separate units. Devices
+    that already carry m or mult, and single devices, are left as written.
+    Relative includes are made absolute to folder, the netlist's own.
+    """
+    out, groups = [], {}
+    for card in cards(text):
+        words = card.split()
+        if words[0].lower().startswith(".ends"):
+            out += [group["card"]() for group in groups.values()]
+            groups = {}
+            out.append(card)
+            continue
+        if words[0].lower() in (".include", ".lib") and not Path(words[1].strip("'\"")).is_absolute():
+            card = " ".join([words[0], f'"{folder / words[1].strip(chr(39) + chr(34))}"', *words[2:]])
+        if not (words[0][0] in "xX" and len(words) > 5 and MOSFET.fullmatch(words[5])
+                and all("=" in word for word in words[6:])):
+            out.append(card)
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        params = dict(word.lower().split("=", 1) for word in words[6:])
+        if "m" in params or "mult" in params or set(params) - {"w", "l", "ad", "as", "pd", "ps"}:
+            out.append(card)
+            continue
+        if source < drain:                   # one orientation for every finger
+            drain, source = source, drain
+            params["ad"], params["as"] = params.get("as", "0"), params.get("ad", "0")
+            params["pd"], params["ps"] = params.get("ps", "0"), params.get("pd", "0")
+        key = (model.lower(), params["w"], params["l"], gate, bulk, drain, source)
+        group = groups.setdefault(key, {"name": words[0], "first": card, "count": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
+        group["count"] += 1
+        for side in ("ad", "as", "pd", "ps"):
+            group[side] += spice_number(params.get(side, "0"))
+
+        def written(group=group, key=key):
+            model, w, l, gate, bulk, drain, source = key
+            count = group["count"]
+            if count == 1:
+                return group["first"]
+            sides = " ".join(f"{side}={group[side] / count:.6g}" for side in ("ad", "pd", "as", "ps"))
+            return f"{group['name']} {drain} {gate} {source} {bulk} {model} {sides} w={w} l={l} m={count} mult={count}"
+        group["card"] = written
+    out += [group["card"]() for group in groups.values()]
+    return "\n".join(out) + "\n"
+
+
 def netlist():
-    """The leaf cells, then the kit's logic cells that the sequencer views use."""
+    """The leaf cells, then the kit's logic cells that the sequencer views use.
+
+    Under the sign-off tool the cell netlist is read through merge_parallel and
+    the merged copy is written to the bench's folder.
+    """
     if "SIGNOFF_NETLIST" in os.environ:
-        lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+        source = Path(os.environ["SIGNOFF_NETLIST"])
+        merged = work_folder("cells") / "cells_merged.spice"
+        if not merged.exists():
+            merged.parent.mkdir(parents=True, exist_ok=True)
+            scratch = merged.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+            scratch.write_text(f"* {source.name} with parallel devices merged (revramp.ngspice.merge_parallel)\n"
+                               + merge_parallel(source.read_text(), source.parent))
+            scratch.replace(merged)
+        lines = [f'.include "{merged}"']
     else:
         lines = [f'.include "{ROOT / "cells" / leaf}.spice"' for leaf in LEAVES]
     return "\n".join(lines + [f'.include "{KIT_CELLS}"']) + "\n"

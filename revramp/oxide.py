@@ -29,20 +29,6 @@ SHOWN = 12
 
 
 #---------------------------------------- netlist reading
-def cards(text):
-    """Lines of a SPICE text with comments dropped and continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        line = line.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def netlist_text():
     """The cell netlist of the run, with its includes read in."""
     if "SIGNOFF_NETLIST" in os.environ:
@@ -57,7 +43,7 @@ def netlist_text():
         seen.add(path)
         body = path.read_text()
         text.append(body)
-        for card in cards(body):
+        for card in ngspice.cards(body):
             if card.lower().startswith(".include"):
                 paths.append(path.parent / card.split(None, 1)[1].strip("'\""))
     return "\n".join(text)
@@ -66,7 +52,7 @@ def netlist_text():
 def subcircuits(text):
     """{name: (ports, cards)} of every subcircuit in a SPICE text, names in lower case."""
     found, current = {}, None
-    for card in cards(text):
+    for card in ngspice.cards(text):
         words = card.lower().split()
         if words[0] == ".subckt":
             current = (words[1], words[2:], [])
@@ -89,7 +75,7 @@ def devices(deck, cell_text):
     """{path: (drain, gate, source)} as top-level nets, for every MOSFET of the cells followed."""
     cells = subcircuits(cell_text)
     stage_cells = subcircuits(deck)
-    top = next(words for words in (card.lower().split() for card in cards(deck)) if words[0] == "xstage")
+    top = next(words for words in (card.lower().split() for card in ngspice.cards(deck)) if words[0] == "xstage")
     top_nodes, stage_name = instance_nodes(top)
     stage_ports, stage_cards = stage_cells[stage_name]
     stage_map = dict(zip(stage_ports, top_nodes))

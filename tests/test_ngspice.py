@@ -71,3 +71,39 @@ def test_busy_run_is_not_stopped(tmp_path, monkeypatch):
     stand_in(tmp_path, monkeypatch, "end=$(($(date +%s) + 4)); while [ $(date +%s) -lt $end ]; do :; done\necho 'answer = 42'")
     found, _ = ngspice.run("* deck\n.end\n", tmp_path / "run", "busy", ["answer"])
     assert found["answer"] == 42
+
+
+# parallel devices of an extracted netlist
+def merged(folder=Path("/cells")):
+    cards = ngspice.merge_parallel(log("extracted_fingers.spice"), folder).splitlines()
+    return {card.split()[0]: card for card in cards if card[0] in "XC"}, cards
+
+
+def test_fingers_become_one_device():
+    devices, _ = merged()
+    assert devices["X0"].split() == ["X0", "A", "G", "B", "VSS", "sky130_fd_pr__nfet_01v8", "ad=0.29", "pd=2.29",
+                                     "as=0.435", "ps=3.435", "w=2", "l=0.5", "m=4", "mult=4"]
+    assert not {"X1", "X2", "X3"} & devices.keys()
+
+
+def test_dummies_merge_and_keep_their_total_junction():
+    devices, _ = merged()
+    assert "m=2 mult=2" in devices["X7"] and "ad=0.2 " in devices["X7"] and "pd=2 " in devices["X7"]
+    assert "X8" not in devices
+
+
+def test_single_and_multiplied_devices_stay_as_written():
+    devices, cards = merged()
+    assert devices["X4"] == "X4 A G VDD VDD sky130_fd_pr__pfet_01v8 ad=1.5k pd=2.29 as=0.29 ps=2.29 w=2 l=0.5"
+    assert devices["X5"].endswith("m=3 mult=3") and devices["X6"].endswith("m=3 mult=3")
+    assert devices["C0"] == "C0 A B 0.1f"
+    assert cards[0] == '.include "/cells/../models.spice"' and cards[-1] == ".ends pair"
+
+
+def test_spice_numbers():
+    assert ngspice.spice_number("1.5k") == pytest.approx(1500)
+    assert ngspice.spice_number("2meg") == pytest.approx(2e6)
+    assert ngspice.spice_number("0.4u") == pytest.approx(4e-7)
+    assert ngspice.spice_number("3") == 3
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.spice_number("wide")
