@@ -28,14 +28,20 @@ xinv_os_p     os_bar     OS         VDD       VDD       sky130_fd_pr__pfet_01v8 
 * saw up to 2.47 V at ff_hot. The summing and comparator switches connect the
 * plate to VREFN one delay later again, through a device of their own, because
 * a plate held on VSS while the boosted gate opens the usual follower would
-* draw charge from VREFN and move the residue.
-xinv_suml_n   sum_late   sum_buf    VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+* draw charge from VREFN and move the residue. The late stages of the summing,
+* comparator, DZ and TOV switches fall through a long pull-down into a gate
+* load, so the plate is held until the boosted gate has charged: released three
+* plain delays after closing, the summing plate followed the top plate down to
+* 0.12 V below VSS at ff_hot while the gate still drew charge.
+xinv_suml_n   sum_late   sum_buf    VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
+xc_sum_late   VSS        sum_late   VSS       VSS       sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ holds the plate until the gate has charged
 xinv_suml_p   sum_late   sum_buf    VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xinv_sumlb_n  sum_lbuf   sum_late   VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
 xinv_sumlb_p  sum_lbuf   sum_late   VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xinv_sumdlb_n sumd_lbuf  sum_lbuf   VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
 xinv_sumdlb_p sumd_lbuf  sum_lbuf   VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xinv_xconl_n  xcon_late  xcon_buf   VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+xinv_xconl_n  xcon_late  xcon_buf   VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
+xc_xcon_late  VSS        xcon_late  VSS       VSS       sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ holds the plate until the gate has charged
 xinv_xconl_p  xcon_late  xcon_buf   VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xinv_xconlb_n xcon_lbuf  xcon_late  VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
 xinv_xconlb_p xcon_lbuf  xcon_late  VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
@@ -46,7 +52,8 @@ xinv_tovl_p   tov_late   tov_buf    VDD       VDD       sky130_fd_pr__pfet_01v8 
 xc_tov_late   VSS        tov_late   VSS       VSS       sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ slows the release, takes the kick from the plate
 xinv_dzb_n    dz_buf     dz_bar     VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
 xinv_dzb_p    dz_buf     dz_bar     VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xinv_dzl_n    dz_late    dz_buf     VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+xinv_dzl_n    dz_late    dz_buf     VSS       VSS       sky130_fd_pr__nfet_01v8 w=0.5 l=0.5  ad=0.15 as=0.15 pd=1.58  ps=1.58
+xc_dz_late    VSS        dz_late    VSS       VSS       sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ holds the plate until the gate has charged
 xinv_dzl_p    dz_late    dz_buf     VDD       VDD       sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 *---------------------------------------- capacitors

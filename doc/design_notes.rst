@@ -375,6 +375,28 @@ logs). The long benches now have time-outs of 150 and 90 minutes, which
 cover the whole run. The conversions that the run had not finished were then
 completed by hand from the same decks and the same header and cell netlists.
 
+5.9 Every finger of the extracted core was a device of its own
+----------------------------------------------------------------
+The extracted core had 547 MOSFETs where the schematic has 215 device cards,
+because the schematic writes its unit devices with m and mult (note 5.1) and
+Magic writes every finger and unit as an instance. ngspice evaluates the
+model once for each, and a conversion of the extracted stage cost 1.7 times
+the schematic's. The benches now read the cell netlist through
+revramp.ngspice.merge_parallel, which writes each group of identical devices in
+parallel (same model, W, L, gate, bulk and pair of source and drain nets) as
+one device with m = mult = its count and the group's mean junction areas and
+perimeters; a finger turned round has its sides swapped first. The kit scales
+the mismatch of a device with 1/sqrt(w mult), so a merged group keeps the
+statistics of its units, though a mismatch sample no longer draws the same
+numbers as before. The stage's cell netlist went from 766 to 419 MOSFETs.
+
+The four tester conversions at tt, run with both netlists side by side on the
+eight cores (the convert bench's tester decks with the header and cell
+netlist of a signoff sim at tt, code of commit 23449d4), read 256, 768, 268 and
+780 with each, and took 252 to 268 s of CPU merged against 373 to 390 s as
+extracted. The oxide bench at ff_hot gave 2.0178 V as extracted and 2.0180 V
+merged (signoff sim of oxide, before and after the change).
+
 6. Layout
 =========
 
