@@ -230,6 +230,40 @@ conversions between the eight levels showed in the upper part of the range.
 The switches to VREFP, VREFN and VCM are now 16, 4 and 4 um wide, and the
 same bench gave -0.26 and -0.95 mV.
 
+4.10 Plates released while the gate still charged
+-------------------------------------------------
+With the extracted core the oxide bench still gave 2.018 V at ff_hot, on the
+hold devices of the summing switch of set B as it closed. Its plate was
+released from VSS three gate delays after closing, while the boosted gate
+still drew charge from the top plate, and with nothing holding it the plate
+followed the top plate down to 0.119 V below VSS before the VREFN device took
+it. The late stages of the summing, comparator and DZ switches now fall
+through a pull-down of l = 0.5 um into a 4 um gate, as those of the TOV and
+input switches already did, so the plate is held until the gate has charged.
+The worst device is now 1.931, 1.939 and 1.993 V at tt, ss_cold and ff_hot,
+against 1.951, 1.940 and 2.018 V before (signoff sim of oxide at each corner,
+extracted core, merged netlist, commit d8b6f24 and its parent). The residue
+bench at tt gave a deviation of 0.072 mV, a DAC step error of -0.688 mV and a
+fine margin of 44.48% (signoff sim of residue at tt, commit d8b6f24), against
+0.073 mV, -0.652 mV and 44.17% in the CI run at commit 3a6446d.
+
+At ff_hot 74 of the 206 devices followed are still above 1.95 V, by up to
+43 mV. Most of them are CMOS gates of the sets whose outputs overshoot the
+supply, or undershoot VSS, by up to 85 mV when their inputs switch in about
+60 ps: DZ_BAR reaches 1.977 V and TOV_LATE falls to -0.085 V. INSW, the
+output of the kit's own and2_1 cell in the driver, reaches 1.980 V at the same
+corner. The plates of the TOV and input switches, and of the comparator
+switch, still fall 50 to 60 mV below VSS. A supply of 1.9 V leaves 50 mV of
+the rating for every edge, and a gate of the kit's logic library overshoots
+by more. Meeting the rating at ff_hot needs slower edges on every control net
+of the sets and the driver, or switches and drivers of the kit's thicker
+oxide with about three times the width for the same resistance and the charge
+injection to match. Either changes the plan of the capacitor sets and was not
+done here. The row stays unmet, with 1.993 V as its best figure after the
+four attempts recorded here and in note 4.8 (gates discharged into the plates
+and the plates released late, kept; a follower on VREFN and a smaller DZ
+capacitor, not kept; this change, kept).
+
 5. Simulation
 =============
 

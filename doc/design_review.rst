@@ -205,10 +205,15 @@ CI run whose figures are in the README.
      - medium
      - Oxide bench of the project's own (row switch_oxide). Gates discharge
        into their bottom plates, and the plates are released three gate
-       delays late (design note 4.8).
+       delays late (design note 4.8); the summing, comparator and DZ plates
+       are held until the gate has charged (design note 4.10).
      - oxide, schematic: 2.424, 2.448, 2.469 V before; 1.945, 1.933 and
-       2.016 V at tt, ss_cold and ff_hot in the CI run at commit bf90dfc,
-       still above 1.95 V at ff_hot. Listed in signoff/pending.
+       2.016 V at tt, ss_cold and ff_hot in the CI run at commit bf90dfc.
+       Extracted core: 1.931, 1.939 and 1.993 V (signoff sim of oxide at
+       commit d8b6f24), still above 1.95 V at ff_hot, where CMOS gates and
+       the kit's own and2_1 overshoot the supply by up to 85 mV. Unmet after
+       four recorded attempts; the row carries them as out_of_reach and
+       stays in signoff/pending.
    * - V6
      - At 1.9 V and -40 C coarse_headroom_v was none, because the sweep
        stopped at 1.7 V.
