@@ -66,12 +66,34 @@ alter et3 gain=0
 dc vout 0.68 0.72 0.02
 let i2 = -i(vmf)*1e6
 meas dc i2_code0_ua find i2 at=0.7
-alter et0 gain=1
-alter et1 gain=1
+* codes 12 and 15: output resistance over the swing, as at code 8; each
+* figure is printed before the next sweep opens a new plot
 alter et2 gain=1
 alter et3 gain=1
-dc vout 0.68 0.72 0.02
+dc vout 0.36 1.44 0.02
+let i2 = -i(vmf)*1e6
+meas dc i2_12_038 find i2 at=0.38
+meas dc i2_12_042 find i2 at=0.42
+meas dc i2_12_138 find i2 at=1.38
+meas dc i2_12_142 find i2 at=1.42
+let i2_rout_code12_mohm = 0.04/(i2_12_042 - i2_12_038)
+if 0.04/(i2_12_142 - i2_12_138) < i2_rout_code12_mohm
+  let i2_rout_code12_mohm = 0.04/(i2_12_142 - i2_12_138)
+end
+print i2_rout_code12_mohm
+alter et0 gain=1
+alter et1 gain=1
+dc vout 0.36 1.44 0.02
 let i2 = -i(vmf)*1e6
 meas dc i2_code15_ua find i2 at=0.7
+meas dc i2_15_038 find i2 at=0.38
+meas dc i2_15_042 find i2 at=0.42
+meas dc i2_15_138 find i2 at=1.38
+meas dc i2_15_142 find i2 at=1.42
+let i2_rout_code15_mohm = 0.04/(i2_15_042 - i2_15_038)
+if 0.04/(i2_15_142 - i2_15_138) < i2_rout_code15_mohm
+  let i2_rout_code15_mohm = 0.04/(i2_15_142 - i2_15_138)
+end
+print i2_rout_code15_mohm
 .endc
 .end
