@@ -127,7 +127,11 @@ Weak-inversion NMOS showed about 15% per volt of output conductance even at
 L = 2 um, and the fine source's L = 0.5 cascode sat near triode at 0.4 V (2 MOhm
 at high codes). The bias NMOS are self-cascoded, the fine mirrors are cascoded
 with matched drain voltages, and the fine cascode is L = 0.9 um. The fine
-source still falls below 10 MOhm at codes 12 and 15 at ff_hot.
+source still falls below 10 MOhm at codes 12 and 15 at ff_hot. The sources
+bench now prints the resistance at codes 12 and 15 as well as at code 8: 13.7,
+11.0 and 9.3 MOhm at tt, 15.6, 13.4 and 12.0 MOhm at ss_cold and 10.1, 7.3 and
+5.4 MOhm at ff_hot, each the lower of the two ends of the swing (signoff sim
+of sources at commit 437f2b3, schematic).
 
 3.6 Start-up device outside the model's range
 ---------------------------------------------
