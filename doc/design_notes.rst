@@ -724,3 +724,44 @@ figures.
      - 4
 
 The inputs beyond the range read 0 and 1023 in all four runs.
+
+8.2 Low trim codes at ss_cold
+-----------------------------
+The design review (finding D5) estimated that a part whose trim solves a code
+below 5 at ss_cold ends its fine ramp too late near the top of the swing. The
+fine current at code c is (15 + c)^2 / 23^2 of its value at code 8, so code 0
+gives 43% of it. Single residue cycles of the stage on set A with d = 0 were
+run at ss_cold at codes 0, 2 and 4 and inputs of 0.65, 0.90 and 1.15 V (the
+residue bench's cycle deck, extracted core with merged fingers, cells of
+commit d8b6f24, hand run). The table gives the end of the fine ramp after the
+falling edge and its margin against the 83.3 ns half period; the fine-ramp
+row asks for 20%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim code
+     - VIN 0.65 V (VO near 0.4 V)
+     - VIN 0.90 V (VO near 0.9 V)
+     - VIN 1.15 V (VO near 1.4 V)
+   * - 4
+     - 54.1 ns, 35.1%
+     - 63.5 ns, 23.8%
+     - 68.8 ns, 17.5%
+   * - 2
+     - 63.3 ns, 24.1%
+     - 72.4 ns, 13.1%
+     - 76.2 ns, 8.5%
+   * - 0
+     - 74.0 ns, 11.2%
+     - no fine decision
+     - no fine decision
+
+A part that needs code 4 or less at ss_cold therefore misses the fine-ramp
+margin near the top of the swing, and at code 0 its fine phase does not end
+within the half period. The nominal part solves code 9 at ss_cold and a
+3-sigma comparator offset codes 7 and 11 (note 8.1), so such a part lies
+beyond the spread that the trim range was sized for. The trim does not reject
+it, because the code alone does not tell ss_cold from ff_hot, where code 4 is
+the 3-sigma case and ends its fine ramp in time. This stays open in
+signoff/pending (low_code_fine_ramp).
