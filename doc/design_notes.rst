@@ -765,3 +765,45 @@ beyond the spread that the trim range was sized for. The trim does not reject
 it, because the code alone does not tell ss_cold from ff_hot, where code 4 is
 the 3-sigma case and ends its fine ramp in time. This stays open in
 signoff/pending (low_code_fine_ramp).
+
+8.3 Trim at room temperature
+----------------------------
+A part is trimmed once, at the tester's temperature. `make trim-room` takes
+the four tester conversions at 27 C on the process and supply of ss_cold and
+ff_hot, solves the code, and converts the eight levels and the inputs beyond
+the range at the corner's own temperature with that code (signoff sim of
+trim_at_room in benches/studies.toml at commit 5d34d14, extracted core with
+merged fingers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code solved at 27 C
+     - Code solved at the corner (CI run at 3a6446d)
+     - Offset per code at 27 C (LSB)
+     - Code error at the corner (LSB)
+     - Before trim (LSB)
+   * - ss_cold
+     - 8
+     - 9
+     - -2.75
+     - 3.286
+     - 1
+   * - ff_hot
+     - 7
+     - 5
+     - -3.0
+     - 4.429
+     - 3
+
+The inputs beyond the range read 0 and 1023 in both. At ss_cold the error
+stays within the design target of 4 LSB. At ff_hot it misses it by
+0.43 LSB: from 27 C to 85 C the mid-scale offset at code 8 moves by about
+6 LSB (-2.75 LSB in this run against -8.75 LSB in the tester record of
+the CI run at 3a6446d), so the fine overshoot grows with temperature at the
+fast corner while the correction step does not. Making them track needs a
+fine current that falls as the comparator slows with temperature, or a
+correction step that grows with it. The first changes I1/I2 over temperature,
+which the plan fixes, and neither was tried here; the row stays open in
+signoff/pending (trim_room).
