@@ -247,8 +247,12 @@ CI run whose figures are in the README.
      - high
      - `make trim-room` converts the eight levels at ss_cold and ff_hot with
        the code solved at 27 C on the same process and supply.
-     - The study was started and stopped unfinished to free the machine for
-       the extracted core; listed in signoff/pending.
+     - Extracted core (signoff sim of trim_at_room at commit 5d34d14,
+       design note 8.3): codes 8 and 7 solved at 27 C give 3.286 LSB at
+       ss_cold and 4.429 LSB at ff_hot, against the 4 LSB design target.
+       The overshoot does not track the correction step over temperature at
+       the fast corner; no tracking change was tried. Listed in
+       signoff/pending.
    * - V10
      - The trim procedure clamped a solved code of 68 to 15 and passed a DAC
        that did not act (-0.0625 LSB a code).
