@@ -802,7 +802,13 @@ stays within the design target of 4 LSB. At ff_hot it misses it by
 0.43 LSB: from 27 C to 85 C the mid-scale offset at code 8 moves by about
 6 LSB (-2.75 LSB in this run against -8.75 LSB in the tester record of
 the CI run at 3a6446d), so the fine overshoot grows with temperature at the
-fast corner while the correction step does not. Making them track needs a
+fast corner while the correction step does not. On the ff process at 1.9 V,
+from 27 C to 85 C, I2 at code 8 rises from 17.67 to 20.18 uA (sources bench,
+schematic) and the core's fine decision time from 3.243 to 3.443 ns (decision
+bench, extracted core), both signoff sim on a scratch configuration with a
+27 C ff corner at commit 5d34d14. The weak-inversion beta multiplier sets
+n kT/q ln K / R, so every current rises with temperature, and the overshoot,
+about I2 times the decision time, grows by about 21%. Making it track needs a
 fine current that falls as the comparator slows with temperature, or a
 correction step that grows with it. The first changes I1/I2 over temperature,
 which the plan fixes, and neither was tried here; the row stays open in
