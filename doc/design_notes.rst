@@ -813,3 +813,37 @@ fine current that falls as the comparator slows with temperature, or a
 correction step that grows with it. The first changes I1/I2 over temperature,
 which the plan fixes, and neither was tried here; the row stays open in
 signoff/pending (trim_room).
+
+8.4 The 64-level sweep
+----------------------
+`make sweep` trims the part from the four tester conversions and converts 64
+levels spread evenly from 0.4 to 1.4 V at that code. It was run at each corner
+on the extracted core with merged fingers (signoff sim of sweep in
+benches/sweep.toml, cells and benches of commit d8b6f24). At 1.4 V the ideal line reaches 1024 and the
+code stops at 1023, so the top level always reads -1 LSB; the table gives
+that figure and the worst of the other 63 levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - Worst error (LSB)
+     - Worst below 1.4 V (LSB)
+   * - tt
+     - 8
+     - 1.000 at 1.4 V
+     - +0.889 at 0.844 V
+   * - ss_cold
+     - 9
+     - 1.000 at 1.4 V
+     - -0.762 at 0.448 V
+   * - ff_hot
+     - 5
+     - +2.127 at 0.892 V
+     - +2.127 at 0.892 V
+
+The design target of 2 LSB at tt is met. At ff_hot the errors sit about
+1.5 LSB above the line over the whole range, the remainder of a trim step of
+3.5 LSB a code (signoff/pending, trim_step), and stay within the 4 LSB of
+the corner row.
