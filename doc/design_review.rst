@@ -310,8 +310,9 @@ completed by hand from the same decks (design note 5.8).
        ff_hot; a part trimmed at 27 C may miss 4 LSB at ff_hot.
      - medium
      - None.
-     - make trim-room was not run on the extracted core in this work; listed
-       in signoff/pending (trim_room).
+     - make trim-room on the extracted core (design note 8.3): 3.286 LSB at
+       ss_cold and 4.429 LSB at ff_hot, so the ff_hot case misses 4 LSB as
+       the review expected; listed in signoff/pending (trim_room).
    * - D4
      - The linearity budget of the plan was not rescaled to the 45 mV
        overshoot (I2 times r_o of 90 V, 12 fF of capacitance change on vO).
@@ -327,7 +328,10 @@ completed by hand from the same decks (design note 5.8).
      - medium
      - None. The trim does not reject a low code.
      - residue fine_margin_pct at the solved codes: 44.2, 29.0 and 47.9 % at codes 8, 9 and 5
-       (limit 20).
+       (limit 20). Residue cycles at ss_cold at low codes (design note
+       8.2): 17.5% at code 4 and 8.5% at code 2 near the top of the swing,
+       and no fine decision at code 0; listed in signoff/pending
+       (low_code_fine_ramp).
        A part that solves a code below 5 at ss_cold is not simulated; listed
        in signoff/pending (low_code_fine_ramp).
    * - D6
