@@ -433,7 +433,12 @@ eight cores (the convert bench's tester decks with the header and cell
 netlist of a signoff sim at tt, code of commit 23449d4), read 256, 768, 268 and
 780 with each, and took 252 to 268 s of CPU merged against 373 to 390 s as
 extracted. The oxide bench at ff_hot gave 2.0178 V as extracted and 2.0180 V
-merged (signoff sim of oxide, before and after the change).
+merged (signoff sim of oxide, before and after the change). The whole CI run
+at commit cec7b7e took 62 minutes and 449 minutes of CPU, against 82 and 536
+at commit 3a6446d, with 190 to 235 s of CPU a conversion. The 96 conversions
+of the convert and residue benches are still about 330 of those minutes, so
+the 45 minute target would need each conversion to cost about a third less
+again, and no setting tried in note 5.7 gave that without moving the codes.
 
 6. Layout
 =========

@@ -186,8 +186,10 @@ CI run whose figures are in the README.
        its mismatch averages as it does in the common-centroid layout.
      - CI run at commit bf90dfc, schematic: 1.000, 1.571 and 1.000 LSB in
        the three samples. On the extracted core (CI run at commit 3a6446d)
-       2.857, 1.857 and 1.571 LSB, within the limit but above the 2.5 LSB
-       design target in sample 1; listed in signoff/pending.
+       2.857, 1.857 and 1.571 LSB, above the 2.5 LSB design target in
+       sample 1. With the fingers merged (design note 5.9) each sample draws
+       other numbers, and the CI run at commit cec7b7e gave 1.714, 1.000 and
+       1.286 LSB, within the design target.
    * - V4
      - One trim code moved the offset by 1.8 to 2.3 LSB against 1.6.
      - medium
@@ -233,7 +235,9 @@ CI run whose figures are in the README.
        conversions).
      - The CI run at commit bf90dfc took 58 minutes on 8 cores and 415 CPU
        minutes, against 45. With the extracted core the CI run at commit
-       3a6446d took 82 minutes and 536 CPU minutes; listed in
+       3a6446d took 82 minutes and 536 CPU minutes. With the parallel
+       fingers of the extracted core merged (design note 5.9) the CI run at
+       commit cec7b7e took 62 minutes and 449 CPU minutes; listed in
        signoff/pending.
    * - V8
      - The input bootstrap charged only while INSW was low, so the first

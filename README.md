@@ -57,12 +57,10 @@ rows, with its figure at each corner. Corners are tt (1.8 V, 27 C), ss_cold
 bench takes the core, the figure is given on the schematic and on the
 extracted core. The schematic figures of those rows come from the whole CI
 run at commit bf90dfc, before the core was drawn into the benches. The
-extracted figures come from the whole CI run at commit 3a6446d on a clean
-clone. In that run the convert bench at tt and in sample 2, and the residue
-bench at tt and ss_cold, ran past their 60 minute time-outs, and their
-missing conversions and cycles were completed by hand from the same decks,
-header and cell netlists (design note 5.8). The benches marked schematic
-instantiate their blocks from the schematics.
+extracted figures come from the whole CI run at commit cec7b7e on a clean
+clone, in which the benches read the extracted core with its parallel fingers
+merged (design note 5.9). The benches marked schematic instantiate their
+blocks from the schematics.
 
 | Row | Limit | View | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,37 +73,37 @@ instantiate their blocks from the schematics.
 | Trim code, offset per code (LSB) | printed | schematic | 10, -1.75 | 10, -1.75 | 7, -2.125 | convert | |
 | | | extracted | 8, -3.0 | 9, -2.75 | 5, -3.5 | | |
 | Code error with mismatch, 3 samples (LSB) | at most 3 | schematic | 1.000, 1.571, 1.000 | | | convert | met |
-| | | extracted | 2.857, 1.857, 1.571 | | | | met (codes 7, 7, 7) |
+| | | extracted | 1.714, 1.000, 1.286 | | | | met (trim codes 9, 8, 9) |
 | Inputs beyond the range, distance from code 0 and 1023 | at most 0 | schematic | 0, 0 | 0, 0 | 0, 0 | convert | met, and in every sample |
 | | | extracted | 0, 0 | 0, 0 | 0, 0 | | met, and in every sample |
 | Residue deviation (mV) | at most 1.0 | schematic | 0.218 | 0.089 | 0.095 | residue | met |
-| | | extracted | 0.073 | 0.193 | 0.052 | | met |
+| | | extracted | 0.072 | 0.188 | 0.153 | | met |
 | Fine ramp margin (%) | at least 20 | schematic | 61.0 | 44.0 | 67.3 | residue | met |
-| | | extracted | 44.2 | 29.0 | 47.9 | | met |
+| | | extracted | 44.5 | 29.3 | 48.2 | | met |
 | Handover margin (mV) | printed | schematic | 51 | 42 | 68 | residue | |
 | | | extracted | 70 | 46 | 91 | | |
 | DAC step error (mV) | printed | schematic | -0.87 | -0.69 | -0.89 | residue | |
-| | | extracted | -0.65 | -0.45 | -0.77 | | |
+| | | extracted | -0.69 | -0.54 | -0.68 | | |
 | Coarse headroom (V) | at least 1.4 | schematic | 1.592 | 1.533 | 1.644 | sources | met |
 | Input-referred noise, estimate (uV rms) | at most 250 | schematic | 195.9 | 179.0 | 235.3 | noise | met |
-| | | extracted | 172.0 | 160.3 | 204.5 | | met |
-| Power (mW) | at most 0.8 | schematic | 0.527 | | | power | met |
+| | | extracted | 172.1 | 160.5 | 204.5 | | met |
+| Power (mW) | at most 0.8 | schematic | 0.528 | | | power | met |
 | CMFB phase margin (deg) | at least 45 | schematic | 55.1 | 54.5 | 57.6 | cmfb | met |
 | Bias start-up (us) | at most 10 | schematic | 0.69 | 0.72 | 0.52 | startup | met |
-| First sample after a held reset, VO - VIN (mV) | at most 0.49 | extracted | 0.024 | 0.038 | 0.018 | powerup | met |
-| Switch device voltage (V) | at most 1.95 | extracted | 1.949 | 1.940 | 2.018 | oxide | missed at ff_hot |
+| First sample after a held reset, VO - VIN (mV) | at most 0.49 | extracted | 0.034 | 0.014 | 0.028 | powerup | met |
+| Switch device voltage (V) | at most 1.95 | extracted | 1.931 | 1.939 | 1.993 | oxide | missed at ff_hot, out of reach after four attempts |
 | Fine decision time of the core (ns) | at most 5.5 | extracted | 3.603 | 4.364 | 3.443 | decision | met |
 | SNDR, SFDR, model agreement | 50 dB, 60 dB, 2 LSB | | | | | model | not built |
 | Logic bench, reset test, flow | | | | | | logic, flow | not built |
 
-The power, CMFB, start-up, powerup, oxide and decision figures are those of
-the run at 3a6446d. The stretch rows are missed: the noise estimate is above
-150 uV rms at every corner, and SNDR waits for the model. The run at 3a6446d
-took 82 minutes on 8 cores and 536 minutes of CPU (user and system), against
-the 45 minute target, with 400 to 450 s of CPU a conversion under full load.
-Its sign-off ended in SIGNOFF FAIL only through the four time-outs above.
-The time-outs of the long benches now cover the whole run (commit 5317133),
-and no whole CI run was made after that change.
+The power, CMFB, start-up, sources, powerup, oxide and decision figures are
+those of the run at cec7b7e, which ended with SIGNOFF OPEN for revramp (every
+row that failed stands in signoff/pending) and SIGNOFF PASS for
+revramp_core. The stretch rows are missed: the noise estimate is above
+150 uV rms at every corner, and SNDR waits for the model. The run took
+62 minutes on 8 cores and 449 minutes of CPU (user and system), against the
+45 minute target; the run at 3a6446d, before the fingers were merged, took
+82 minutes and 536 minutes of CPU.
 
 ## 4. Production trim
 
