@@ -437,8 +437,9 @@ merged (signoff sim of oxide, before and after the change). The whole CI run
 at commit cec7b7e took 62 minutes and 449 minutes of CPU, against 82 and 536
 at commit 3a6446d, with 190 to 235 s of CPU a conversion. The 96 conversions
 of the convert and residue benches are still about 330 of those minutes, so
-the 45 minute target would need each conversion to cost about a third less
-again, and no setting tried in note 5.7 gave that without moving the codes.
+the 45 minute target (360 minutes of CPU on eight cores, perfectly packed)
+would need each conversion to cost about a quarter less again, and no setting
+tried in note 5.7 gave that without moving the codes.
 
 6. Layout
 =========
