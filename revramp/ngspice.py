@@ -124,7 +124,7 @@ def merge_parallel(text, folder=Path(".")):
             drain, source = source, drain
             params["ad"], params["as"] = params.get("as", "0"), params.get("ad", "0")
             params["pd"], params["ps"] = params.get("ps", "0"), params.get("pd", "0")
-        key = (model.lower(), params["w"], params["l"], gate, bulk, drain, source)
+        key = (model.lower(), params.get("w"), params.get("l"), gate, bulk, drain, source)
         group = groups.setdefault(key, {"name": words[0], "first": card, "count": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
         group["count"] += 1
         for side in ("ad", "as", "pd", "ps"):
@@ -136,7 +136,8 @@ def merge_parallel(text, folder=Path(".")):
             if count == 1:
                 return group["first"]
             sides = " ".join(f"{side}={group[side] / count:.6g}" for side in ("ad", "pd", "as", "ps"))
-            return f"{group['name']} {drain} {gate} {source} {bulk} {model} {sides} w={w} l={l} m={count} mult={count}"
+            size = " ".join(f"{name}={value}" for name, value in (("w", w), ("l", l)) if value is not None)
+            return f"{group['name']} {drain} {gate} {source} {bulk} {model} {sides} {size} m={count} mult={count}"
         group["card"] = written
     out += [group["card"]() for group in groups.values()]
     return "\n".join(out) + "\n"
