@@ -9,13 +9,17 @@ record from the first wave of runs; the second wave converts the levels at the
 code that it returns. The first wave also converts one input beyond each end of
 the range, each at the end of the trim range that pulls it furthest into the
 range (I2 lowest below it, highest above it), so that the two waves fill the
-cores.
+cores. At a corner (not in a mismatch sample) the first wave also runs the
+model's block simulations, and the model converts the same levels at the same
+trim code once the second wave is done.
 """
 
 import argparse
+import concurrent.futures
+import os
 import sys
 
-from . import converter, ngspice, trim
+from . import converter, model, ngspice, trim
 
 PERIOD = 1e9 / 6e6                        # ns
 FIRST_EDGE = 20.0                         # ns, first rising clock edge
@@ -23,7 +27,7 @@ VALID_EDGE = FIRST_EDGE + 11 * PERIOD     # twelfth rising edge
 STOP = VALID_EDGE + 16.0
 LEVELS = [converter.VREFN + step / 7 * (converter.VREFP - converter.VREFN) for step in range(8)]
 TESTER_LEVELS = (0.65, 1.15)
-TESTER_CODES = (8, 4)
+TESTER_CODES = (8, 4, 12)
 UNTRIMMED = 8
 # side: (level, code it must read, trim code that pulls the level furthest into the range)
 BEYOND = {"below": (0.35, 0, 0), "above": (1.45, converter.FULL_SCALE - 1, 15)}
@@ -131,12 +135,29 @@ def trim_from(points, codes, folder):
     return trim.solve(trim.read_record((folder / "tester_record.txt").read_text()))
 
 
+def compare_model(fit_results, trim_code, pairs, offsets, folder):
+    """The model's codes of the same levels at the same trim code, and its offsets at the tester codes."""
+    params = model.fit(fit_results)
+    image = model.compile_model(folder)
+    record = model.tester_record(image, params, folder, "model_tester")
+    codes = model.simulate(image, params, [(level, trim_code) for level, _ in pairs], folder, "model_levels")
+    print("note: the model runs without noise here, as the transistor benches do")
+    model.print_params(params)
+    for code, value in sorted(trim.offsets(record).items()):
+        print(f"model_offset_code{code}_lsb = {value:.3f}")
+        print(f"tester_offset_code{code}_lsb = {offsets[code]:.3f}")
+    for index, code in enumerate(codes):
+        print(f"model_level{index}_code = {code}")
+    print(f"model_diff_lsb = {max(abs(int(code) - result) for code, (_, result) in zip(codes, pairs))}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m revramp.convert")
     parser.add_argument("--level", type=float, help="convert this one DC level at the given trim code and print the code")
     parser.add_argument("--trim", type=int, default=UNTRIMMED)
     parser.add_argument("--offset-mv", type=float, default=0.0, help="comparator input offset added in series, for studies")
     parser.add_argument("--tester-temp", type=float, help="take the tester conversions at this temperature (C), for studies")
+    parser.add_argument("--tester", action="store_true", help="only take the tester record and solve it, for studies")
     args = parser.parse_args(argv)
     offset = args.offset_mv * 1e-3
     folder = ngspice.work_folder("convert")
@@ -178,7 +199,10 @@ def main(argv=None):
     if note := trim.end_note(trim_code):
         print(note)
     print(f"code_error_untrimmed_lsb = {abs(untrimmed):.3f}")
+    print(f"residual_offset_lsb = {converter.residual_offset(pairs):.3f}")
     print(f"code_error_lsb = {abs(converter.worst_error(pairs)):.3f}")
+    if fit_results:
+        compare_model([values for values, _ in fit_results], trim_code, pairs, offsets, folder)
     print(f"cpu_s_per_conversion = {sum(cpu) / len(cpu):.1f}")
     return 0
 

@@ -33,3 +33,23 @@ def worst_error(pairs):
     if not errors:
         raise ValueError("no conversions to judge")
     return max(errors, key=abs)
+
+
+def ideal_transfer(level, thresholds=(0.775, 1.025)):
+    """The code of an ideal 1.5-bit stage with the sequencer's redundancy correction."""
+    low, high = thresholds
+    references = {-1: VREFN, 0: VCM, 1: VREFP}
+    total, held = 0, level
+    for weight in range(BITS - 1, -1, -1):
+        decision = 1 if held > high else -1 if held <= low else 0
+        total += decision << weight
+        held = 2 * held - references[decision]
+    return min(max((total + FULL_SCALE) // 2, 0), FULL_SCALE - 1)
+
+
+def residual_offset(pairs):
+    """Mean error against the ideal stage's own codes, in LSB, over (level, code) pairs inside the range."""
+    inside = [(level, code) for level, code in pairs if VREFN < level < VREFP]
+    if not inside:
+        raise ValueError("no conversions inside the range")
+    return sum(code - ideal_transfer(level) for level, code in inside) / len(inside)

@@ -3,20 +3,25 @@
 #-------------------------------------------------------------------------------
 """Reads a tester record and solves for the I2 trim code.
 
-The record holds conversions at two DC levels, each at two trim codes. The mean
-error of the two levels is the converter's offset at mid-scale (a gain error
-moves the two levels in opposite directions and drops out). The offset is
-linear in the trim code by design, so the two codes give its slope and the code
-that brings it to the ideal converter's mean error.
+The record holds conversions at two DC levels, each at three trim codes. The
+mean error of the two levels is the converter's offset at mid-scale (a gain
+error moves the two levels in opposite directions and drops out). Between the
+two measured codes whose offsets straddle zero, the offset is interpolated on
+the parabola through all three, and of the two codes around its zero the one
+with the smaller offset is kept. One trim code moves the offset by 3 to 4 LSB
+while each measured offset is known to 0.5 LSB, so a straight line through two
+codes can pick the worse neighbour.
 """
 
 import sys
 
 from . import converter
 
-HEADER = "revramp tester record 1"
+HEADER = "revramp tester record 2"
+FORMER_HEADER = "revramp tester record 1"
 COLUMNS = ["level_v", "trim", "code"]
 TRIM_CODES = 16
+TESTER_CODE_COUNT = 3
 
 # I2 follows I2(8) ((15 + code) / 23)^2, so the offset per code between two
 # codes grows with them. The window is stated on codes 0 and 8 and scaled to
@@ -40,6 +45,9 @@ def read_record(text):
     """Rows (level, trim, code) of a tester record, checked."""
     lines = [(number, line.split("#", 1)[0].strip()) for number, line in enumerate(text.splitlines(), 1)]
     lines = [(number, line) for number, line in lines if line]
+    if lines and lines[0][1] == FORMER_HEADER:
+        raise RecordError(f"a record of format 1 holds two trim codes only; the record must start with '{HEADER}' "
+                          f"and hold three codes")
     if not lines or lines[0][1] != HEADER:
         raise RecordError(f"the record must start with '{HEADER}'")
     if len(lines) < 2 or lines[1][1].split() != COLUMNS:
@@ -71,8 +79,8 @@ def offsets(rows):
     codes = sorted({trim for _, trim, _ in rows})
     if len(levels) != 2:
         raise RecordError(f"the record needs conversions at exactly two DC levels, not {len(levels)}")
-    if len(codes) != 2:
-        raise RecordError(f"the record needs conversions at exactly two trim codes, not {len(codes)}")
+    if len(codes) != TESTER_CODE_COUNT:
+        raise RecordError(f"the record needs conversions at exactly {TESTER_CODE_COUNT} trim codes, not {len(codes)}")
 
     found = {}
     for trim in codes:
@@ -97,11 +105,28 @@ def slope_window(low, high):
     return SLOPE_WINDOW[0] * scale, SLOPE_WINDOW[1] * scale
 
 
+def predicted(found, code):
+    """Offset at a trim code: the parabola through the measured codes between them, the nearest pair's line beyond."""
+    codes = sorted(found)
+    if codes[0] <= code <= codes[-1]:
+        total = 0.0
+        for known in codes:
+            weight = 1.0
+            for other in codes:
+                if other != known:
+                    weight *= (code - other) / (known - other)
+            total += weight * found[known]
+        return total
+    first, second = codes[:2] if code < codes[0] else codes[-2:]
+    return found[first] + (found[second] - found[first]) * (code - first) / (second - first)
+
+
 def solve(rows):
     """(trim code, offset per code in LSB, offsets by code) for a checked record."""
     found = offsets(rows)
-    (low, low_offset), (high, high_offset) = sorted(found.items())
-    slope = (high_offset - low_offset) / (high - low)
+    codes = sorted(found)
+    low, high = codes[0], codes[-1]
+    slope = (found[high] - found[low]) / (high - low)
     steepest, flattest = slope_window(low, high)
     if slope > flattest:
         raise RecordError(f"the offset moves by {slope:+.3f} LSB per code between codes {low} and {high}, "
@@ -110,10 +135,18 @@ def solve(rows):
         raise RecordError(f"the offset moves by {slope:+.3f} LSB per code between codes {low} and {high}, "
                           f"outside {steepest:.2f} to {flattest:.2f} by design, so the fine overshoot is too large")
 
-    best = round(low - low_offset / slope)
-    if not 0 <= best < TRIM_CODES:
-        raise RecordError(f"the offset of {low_offset:+.3f} LSB at code {low} needs trim code {best}, "
-                          f"outside 0 to {TRIM_CODES - 1}, so the part cannot be trimmed")
+    # the measured pair that straddles zero, else the line of the nearest pair
+    pairs = [(first, second) for first, second in zip(codes, codes[1:]) if found[first] * found[second] <= 0]
+    if pairs:
+        first, second = pairs[0]
+        best = min(range(first, second + 1), key=lambda code: abs(predicted(found, code)))
+    else:
+        first, second = codes[:2] if abs(found[codes[0]]) < abs(found[codes[-1]]) else codes[-2:][::-1]
+        zero = first - found[first] * (second - first) / (found[second] - found[first])
+        best = round(zero)
+        if not 0 <= best < TRIM_CODES:
+            raise RecordError(f"the offset of {found[first]:+.3f} LSB at code {first} needs trim code {best}, "
+                              f"outside 0 to {TRIM_CODES - 1}, so the part cannot be trimmed")
     return best, slope, found
 
 

@@ -18,15 +18,34 @@ def solve(name):
 # known answers
 def test_high_offset_needs_more_current():
     code, slope, found = solve("trim_high_offset.txt")
-    assert found == {0: pytest.approx(16.75), 8: pytest.approx(3.75)}
-    assert slope == pytest.approx(-1.625)
+    assert found == {0: pytest.approx(16.75), 8: pytest.approx(3.75), 12: pytest.approx(-2.25)}
+    assert slope == pytest.approx(-19 / 12)
     assert code == 10
 
 
 def test_low_offset_needs_less_current():
     code, slope, found = solve("trim_low_offset.txt")
-    assert found == {8: pytest.approx(-3.25), 15: pytest.approx(-14.25)}
+    assert found == {8: pytest.approx(-3.25), 12: pytest.approx(-10.25), 15: pytest.approx(-14.25)}
     assert code == 6
+
+
+def test_parabola_through_the_measured_codes():
+    found = {4: 10.0, 8: -2.0, 12: -18.0}
+    assert [trim.predicted(found, code) for code in (4, 8, 12)] == [pytest.approx(10.0), pytest.approx(-2.0), pytest.approx(-18.0)]
+    assert trim.predicted(found, 6) == pytest.approx(4.5)
+    assert trim.predicted(found, 2) == pytest.approx(16.0)
+    assert trim.predicted(found, 14) == pytest.approx(-26.0)
+
+
+def test_code_nearer_the_zero_is_kept_in_both_directions():
+    rows = lambda offsets: [(level, code, 256 + round(offset) if level == 0.65 else 768 + round(offset))
+                            for code, offset in offsets.items() for level in (0.65, 1.15)]
+    # the line through codes 4 and 8 puts the zero at 7.4 in both; the step steepens in the first
+    assert trim.solve(rows({4: 10, 8: -2, 12: -22}))[0] == 8
+    assert trim.solve(rows({4: 10, 8: -2, 12: -18}))[0] == 7
+    # zero between codes 8 and 12, where the step flattens or stays
+    assert trim.solve(rows({4: 26, 8: 6, 12: -2}))[0] == 10
+    assert trim.solve(rows({4: 18, 8: 2, 12: -10}))[0] == 9
 
 
 def test_row_order_does_not_matter():
@@ -62,7 +81,9 @@ def test_window_follows_design_law():
     ("trim_code_out_of_range.txt", "code 1024 lies outside"),
     ("trim_level_missing.txt", "exactly two DC levels"),
     ("trim_truncated.txt", "expected 3 fields"),
-    ("trim_one_code.txt", "exactly two trim codes"),
+    ("trim_one_code.txt", "exactly 3 trim codes"),
+    ("trim_two_codes.txt", "exactly 3 trim codes"),
+    ("trim_former_format.txt", "format 1 holds two trim codes only"),
     ("trim_pair_missing.txt", "no conversion at 1.15 V with trim code 0"),
 ])
 def test_garbled_record_fails(name, words, capsys):
@@ -78,15 +99,15 @@ def test_missing_record_fails(capsys):
 
 
 def test_current_that_does_not_act_fails():
-    rows = [(0.65, 8, 259), (1.15, 8, 772), (0.65, 0, 259), (1.15, 0, 772)]
+    rows = [(0.65, 8, 259), (1.15, 8, 772), (0.65, 0, 259), (1.15, 0, 772), (0.65, 12, 259), (1.15, 12, 772)]
     with pytest.raises(trim.RecordError, match="not acting"):
         trim.solve(rows)
 
 
 # parts that cannot be trimmed
 @pytest.mark.parametrize("name, words", [
-    ("trim_dac_not_acting.txt", "-0.062 LSB per code between codes 0 and 8, outside -4.00 to -0.50 by design, so I2 is not acting"),
-    ("trim_steep_step.txt", "-5.500 LSB per code between codes 0 and 8, outside -4.00 to -0.50 by design, so the fine overshoot"),
+    ("trim_dac_not_acting.txt", "-0.042 LSB per code between codes 0 and 12, outside -4.42 to -0.55 by design, so I2 is not acting"),
+    ("trim_steep_step.txt", "-5.750 LSB per code between codes 0 and 12, outside -4.42 to -0.55 by design, so the fine overshoot"),
     ("trim_beyond_code_15.txt", "needs trim code 18, outside 0 to 15"),
     ("trim_below_code_0.txt", "needs trim code -3, outside 0 to 15"),
 ])
@@ -101,8 +122,8 @@ def test_untrimmable_part_fails(name, words, capsys):
 
 def test_trim_from_converted_tester_points(tmp_path):
     points = convert.tester_points()
-    # code 8: 0.65 V and 1.15 V read 2 LSB high; code 4: 10 LSB high
-    codes = {(0.65, 8): 258, (1.15, 8): 770, (0.65, 4): 266, (1.15, 4): 778}
+    # code 8: 0.65 V and 1.15 V read 2 LSB high; code 4: 10 LSB high; code 12: 6 LSB low
+    codes = {(0.65, 8): 258, (1.15, 8): 770, (0.65, 4): 266, (1.15, 4): 778, (0.65, 12): 250, (1.15, 12): 762}
     code, slope, offsets = convert.trim_from(points, [codes[(level, trim_code)] for _, level, trim_code in points], tmp_path)
     assert slope == pytest.approx(-2.0)
     assert offsets[8] == pytest.approx(2.25)

@@ -1,0 +1,310 @@
+#-------------------------------------------------------------------------------
+# model.py  real-number model: parameter fit, trim and spectrum
+#-------------------------------------------------------------------------------
+"""The model bench, and the model's parameters from block simulations.
+
+A dozen single residue cycles of the stage (the residue bench's cycle deck)
+and one staircase of the sub-ADC give every parameter of the model at the
+corner being run. The residue of a cycle is the charge that the other set holds
+once its summing switch has opened, read at the end of the low half, because VO
+still moves for a few hundred picoseconds after S.
+"""
+
+import subprocess
+import sys
+
+import numpy
+
+from . import convert, converter, ngspice, noise, residue, spectrum, trim
+
+VCM = converter.VCM
+FIT_CODE = 8
+SETS = ("A", "B")
+# (name, d, VIN) of the cycles on each set; the d = -1 and d = +1 points put VO at VCM
+SET_POINTS = [("low", 0, 0.66), ("middle", 0, VCM), ("high", 0, 1.14), ("minus", -1, 0.65), ("plus", 1, 1.15)]
+BOOT_TIME = residue.BOOT
+STAIRCASE = (0.70, 1.10, 0.004)                 # V, sub-ADC input steps
+STROBE = 8.0                                    # ns, one decision a step
+SINE_COUNT = 4096
+SINE_CYCLES = 1021
+SEED = 20261
+RTL = ["model/revramp_model.sv", "model/revramp_model_tb.sv", "rtl/revramp_logic.sv"]
+
+
+#---------------------------------------- block simulations
+def held_measures(other):
+    """Residue at S and the sample that the other set holds, at the end of the low half."""
+    def measures(start, half_vdd):
+        end = residue.STOP - 0.5
+        return f""".option klu
+.save v(xstage.vo) v(xstage.xset{other.lower()}.x) v(vcm) v(xstage.s) v(q1) v(q2)
+.tran 0.5n {residue.STOP:.3f}n 0 2n
+.control
+run
+meas tran fine_end when v(xstage.s)={half_vdd} fall=1 td={start:.3f}n
+meas tran residue find v(xstage.vo) when v(xstage.s)={half_vdd} fall=1 td={start:.3f}n
+meas tran vcm_open find v(vcm) when v(xstage.s)={half_vdd} fall=1 td={start:.3f}n
+meas tran vo_end find v(xstage.vo) at={end:.3f}n
+meas tran summing_end find v(xstage.xset{other.lower()}.x) at={end:.3f}n
+meas tran q1_end find v(q1) at={end:.3f}n
+meas tran q2_end find v(q2) at={end:.3f}n
+.endc
+"""
+    return measures
+
+
+CYCLE_VALUES = ["fine_end", "residue", "vcm_open", "vo_end", "summing_end", "q1_end", "q2_end"]
+
+
+def cycle_points(codes=(4, 12)):
+    """(name, set, d, VIN, trim code) of the fit's cycles."""
+    points = [(f"fit_{active.lower()}_{name}", active, segment, level, FIT_CODE)
+              for active in SETS for name, segment, level in SET_POINTS]
+    points += [(f"fit_a_code{code}", "A", 0, VCM, code) for code in codes]
+    return points
+
+
+def staircase_deck():
+    """The sub-ADC on its ladder, strobed once a step of a rising staircase on VO."""
+    low, high, step = STAIRCASE
+    levels = numpy.arange(low, high + step / 2, step)
+    points = " ".join(f"{index * STROBE:.3f}n {level:.4f} {(index + 1) * STROBE - 0.2:.3f}n {level:.4f}" for index, level in enumerate(levels))
+    stop = len(levels) * STROBE
+    half = ngspice.corner()[1] / 2
+    return f"""* revramp sub-ADC thresholds, staircase on VO
+{ngspice.header()}{ngspice.netlist()}{convert.supply_sources(VCM)}
+*---------------------------------------- staircase and strobe
+vvo    vo_src  0 pwl({points})
+rvo    vo_src  vo 100
+cvo    vo      0 1.5p
+vstb   stb_src 0 pulse(0 {{vdd}} 3n 0.1n 0.1n {STROBE / 2 - 0.2:.3f}n {STROBE:.3f}n)
+rstb   stb_src stb 50
+
+*---------------------------------------- sub-ADC on its ladder, loaded as the sequencer loads it
+xlad   0 vrefp vcm vrefn vthh vthl vant ladder
+xadc   vdd 0 vo vthh vthl stb dh dl subadc
+xldh   dh 0 0 vdd vdd ldh sky130_fd_sc_hd__buf_1
+xldl   dl 0 0 vdd vdd ldl sky130_fd_sc_hd__buf_1
+
+.option klu
+.save v(vo) v(dh) v(dl)
+.tran 0.1n {stop:.3f}n 0 0.2n
+.control
+run
+meas tran high_at when v(dh)={half} rise=1
+meas tran low_at when v(dl)={half} rise=1
+meas tran threshold_high find v(vo) at=$&high_at
+meas tran threshold_low find v(vo) at=$&low_at
+.endc
+.end
+"""
+
+
+def ratio_deck():
+    """A sampling set alone: its summing node follows a step on VO once the switch is open.
+
+    The charge that a set holds is read from its summing node at the end of
+    the low half, when the latches' kickback has moved VO by tens of mV since
+    the switch opened, so the node's share of a step on VO is measured here
+    rather than taken from the capacitor values.
+    """
+    controls = {"sum": f"pwl(0 0 {BOOT_TIME}n 0 {BOOT_TIME + 0.15}n {{vdd}} 40n {{vdd}} 40.15n 0)",
+                "tov": f"pwl(0 0 {BOOT_TIME}n 0 {BOOT_TIME + 0.15}n {{vdd}})",
+                "xcon": "0", "dp": "0", "dz": "0", "dn": "0", "os": "0"}
+    sources = "\n".join(f"v{name}  {name}_src 0 {value}\nr{name}  {name}_src {name} 50" for name, value in controls.items())
+    return f"""* revramp summing-node share of VO on a sampling set
+{ngspice.header()}{ngspice.netlist()}{convert.supply_sources(VCM)}
+*---------------------------------------- VO step and controls
+vvo    vo_src  0 pwl(0 {VCM} 60n {VCM} 70n {VCM + 0.1})
+rvo    vo_src  vo 100
+cvo    vo      0 1.5p
+vvc    vc_src  0 {VCM}
+rvc    vc_src  vc 1k
+{sources}
+
+*---------------------------------------- set
+xset   vdd 0 vo vc vcm vrefp vrefn sum xcon tov dp dz dn os cap_set
+
+.option klu
+.save v(vo) v(xset.x)
+.tran 0.1n 90n 0 0.2n
+.control
+run
+meas tran vo_before find v(vo) at=55n
+meas tran vo_after find v(vo) at=89n
+meas tran summing_before find v(xset.x) at=55n
+meas tran summing_after find v(xset.x) at=89n
+let summing_share = (summing_after - summing_before) / (vo_after - vo_before)
+print summing_share
+.endc
+.end
+"""
+
+
+def fit_jobs(folder, codes=(4, 12)):
+    """(deck, folder, name, expect) of every block simulation of the fit."""
+    jobs = []
+    for name, active, segment, level, code in cycle_points(codes):
+        other = "B" if active == "A" else "A"
+        deck = residue.cycle_deck(active, level, code, held_measures(other), segment=segment)
+        jobs.append((deck, folder, name, CYCLE_VALUES))
+    jobs.append((staircase_deck(), folder, "fit_subadc", ["threshold_high", "threshold_low"]))
+    jobs.append((ratio_deck(), folder, "fit_summing", ["summing_share"]))
+    return jobs
+
+
+#---------------------------------------- parameters
+def held_sample(values, share):
+    """The VO that the sampling set's charge stands for, from the end of the low half."""
+    if min(values["q1_end"], values["q2_end"]) < 0.5:
+        raise ngspice.SimulationError("a fit cycle timed out before its fine decision")
+    return values["vo_end"] - (values["summing_end"] - values["vcm_open"]) / share
+
+
+def fit(results, codes=(4, 12)):
+    """Model parameters from the results of fit_jobs, in the same order."""
+    points = cycle_points(codes)
+    if len(results) != len(points) + 2:
+        raise ValueError(f"{len(results)} fit results for {len(points) + 2} simulations")
+    share = results[-1]["summing_share"]
+    if not 0.8 < share < 1.0:
+        raise ngspice.SimulationError(f"the summing node follows VO by {share:.4f}, not a set's share")
+    held = {name: held_sample(values, share) for (name, *_), values in zip(points, results)}
+    params = {}
+    for active in SETS:
+        tag = active.lower()
+        level = {name: vin for name, _, vin in SET_POINTS}
+        middle = [(level[name] - VCM, held[f"fit_{tag}_{name}"]) for name in ("low", "middle", "high")]
+        bend, slope, constant = numpy.polyfit(*zip(*middle), 2)
+        gain, offset = slope, constant - VCM
+        bow = bend / slope ** 2
+        params[f"gain_{tag}"] = gain
+        params[f"offset_{tag}"] = offset
+        params[f"bow_{tag}"] = bow
+        params[f"dac_mid_{tag}"] = VCM
+        for name, key in (("minus", "low"), ("plus", "high")):
+            output = held[f"fit_{tag}_{name}"]
+            linear = output - bow * (output - VCM) ** 2
+            params[f"dac_{key}_{tag}"] = VCM + (VCM + gain * (level[name] - VCM) + offset - linear) / (gain - 1)
+    low, high = codes
+    params.update(trim_fit=FIT_CODE, trim_low=low, trim_high=high,
+                  shift_low=held[f"fit_a_code{low}"] - held["fit_a_middle"],
+                  shift_high=held[f"fit_a_code{high}"] - held["fit_a_middle"])
+    thresholds = results[-2]
+    params.update(threshold_high=thresholds["threshold_high"] - STAIRCASE[2] / 2,
+                  threshold_low=thresholds["threshold_low"] - STAIRCASE[2] / 2)
+    # Only inputs beyond the range reach the supply, and they decide +1 either way.
+    params["reach"] = ngspice.corner()[1]
+    params.update(noise_sample=0.0, noise_cycle=0.0, noise_flicker=0.0, seed=SEED, summing_share=share)
+    return params
+
+
+def ideal_params():
+    """An ideal 1.5-bit stage: a 10-bit quantizer through the same sequencer."""
+    params = {}
+    for tag in ("a", "b"):
+        params.update({f"gain_{tag}": 2.0, f"offset_{tag}": 0.0, f"bow_{tag}": 0.0, f"dac_low_{tag}": converter.VREFN,
+                       f"dac_mid_{tag}": VCM, f"dac_high_{tag}": converter.VREFP})
+    params.update(trim_fit=FIT_CODE, trim_low=4, trim_high=12, shift_low=0.0, shift_high=0.0,
+                  threshold_high=1.025, threshold_low=0.775, reach=1.8,
+                  noise_sample=0.0, noise_cycle=0.0, noise_flicker=0.0, seed=SEED)
+    return params
+
+
+def print_params(params, prefix="model_"):
+    """The fitted parameters, in mV or as ratios."""
+    for tag in ("a", "b"):
+        print(f"{prefix}gain_{tag} = {params[f'gain_{tag}']:.5f}")
+        print(f"{prefix}offset_{tag}_mv = {params[f'offset_{tag}'] * 1e3:.3f}")
+        print(f"{prefix}bow_{tag}_mv = {params[f'bow_{tag}'] * 0.25 * 1e3:.3f}")
+        print(f"{prefix}dac_step_low_{tag}_mv = {(VCM - params[f'dac_low_{tag}'] - 0.5) * 1e3:.3f}")
+        print(f"{prefix}dac_step_high_{tag}_mv = {(params[f'dac_high_{tag}'] - VCM - 0.5) * 1e3:.3f}")
+    print(f"{prefix}shift_code{params['trim_low']}_mv = {params['shift_low'] * 1e3:.3f}")
+    print(f"{prefix}shift_code{params['trim_high']}_mv = {params['shift_high'] * 1e3:.3f}")
+    print(f"{prefix}threshold_high_v = {params['threshold_high']:.4f}")
+    print(f"{prefix}threshold_low_v = {params['threshold_low']:.4f}")
+    print(f"{prefix}summing_share = {params['summing_share']:.4f}")
+
+
+#---------------------------------------- Icarus runs
+def compile_model(folder):
+    """The model and its testbench, compiled once into folder."""
+    image = folder / "revramp_model.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image), *(str(ngspice.ROOT / path) for path in RTL)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not image.exists():
+        raise ngspice.SimulationError(f"iverilog failed: {result.stderr.strip() or result.stdout.strip()}")
+    return image
+
+
+def simulate(image, params, conversions, folder, name):
+    """Codes of (level, trim code) conversions on the model with the given parameters."""
+    folder = folder.resolve()
+    params_path, inputs_path, codes_path = (folder / f"{name}.{suffix}" for suffix in ("params", "inputs", "codes"))
+    params_path.write_text("".join(f"{key} {value:.9g}\n" for key, value in params.items()))
+    inputs_path.write_text("".join(f"{level:.9f} {code}\n" for level, code in conversions))
+    codes_path.unlink(missing_ok=True)
+    command = ["vvp", "-n", str(image.resolve()), f"+params={params_path}", f"+inputs={inputs_path}", f"+codes={codes_path}"]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise ngspice.SimulationError(f"the model run {name} failed; see {folder / name}.log")
+    if not codes_path.exists():
+        raise ngspice.SimulationError(f"the model run {name} wrote no codes")
+    try:
+        return spectrum.read_codes(codes_path.read_text(), len(conversions))
+    except spectrum.RecordError as error:
+        raise ngspice.SimulationError(f"the model run {name}: {error}") from None
+
+
+def tester_record(image, params, folder, name):
+    """The model's own tester record, as the production tester takes it."""
+    points = [(level, code) for code in convert.TESTER_CODES for level in convert.TESTER_LEVELS]
+    codes = simulate(image, params, points, folder, name)
+    lines = [trim.HEADER, " ".join(trim.COLUMNS)] + [f"{level} {code} {result}" for (level, code), result in zip(points, codes)]
+    (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+    return trim.read_record((folder / f"{name}.txt").read_text())
+
+
+#---------------------------------------- the model bench
+def main():
+    folder = ngspice.work_folder("model")
+    image = compile_model(folder)
+
+    # block simulations and the noise estimate side by side
+    results = ngspice.run_many(fit_jobs(folder))
+    params = fit([values for values, _ in results])
+    terms = noise.estimate(folder)
+    params.update(noise_sample=terms["sampling"], noise_cycle=terms["cycle"], noise_flicker=terms["flicker"])
+
+    # the same sine on an ideal stage first
+    levels = spectrum.sine_levels(SINE_COUNT, SINE_CYCLES, spectrum.TEST_LEVEL_DBFS)
+    ideal = simulate(image, ideal_params(), [(level, FIT_CODE) for level in levels], folder, "ideal_sine")
+    ideal_sndr = spectrum.measure(ideal, SINE_CYCLES).sndr_db
+    spectrum.check_ideal(ideal_sndr)
+
+    # production trim on the model's own tester conversions
+    code, slope, offsets = trim.solve(tester_record(image, params, folder, "tester"))
+
+    measured = spectrum.measure(simulate(image, params, [(level, code) for level in levels], folder, "sine"), SINE_CYCLES)
+    print("note: the model's noise is sized from the noise bench's .noise estimate, not from a transient noise run")
+    print_params(params)
+    print(f"noise_sample_uv = {terms['sampling'] * 1e6:.1f}")
+    print(f"noise_cycle_uv = {terms['cycle'] * 1e6:.1f}")
+    print(f"noise_flicker_uv = {terms['flicker'] * 1e6:.1f}")
+    print(f"ideal_sndr_db = {ideal_sndr:.2f}")
+    print(f"trim_code = {code}")
+    print(f"offset_per_code_lsb = {slope:.3f}")
+    print(f"sndr_db = {measured.sndr_db:.2f}")
+    print(f"sfdr_db = {measured.sfdr_db:.2f}")
+    print(f"enob = {measured.enob:.2f}")
+    print(f"cpu_s_per_cycle = {sum(cpu for _, cpu in results) / len(results):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, trim.RecordError, spectrum.SpectrumError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
