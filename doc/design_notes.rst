@@ -251,22 +251,119 @@ bench at tt gave a deviation of 0.072 mV, a DAC step error of -0.688 mV and a
 fine margin of 44.48% (signoff sim of residue at tt, commit d8b6f24), against
 0.073 mV, -0.652 mV and 44.17% in the CI run at commit 3a6446d.
 
-At ff_hot 74 of the 206 devices followed are still above 1.95 V, by up to
-43 mV. Most of them are CMOS gates of the sets whose outputs overshoot the
-supply, or undershoot VSS, by up to 85 mV when their inputs switch in about
-60 ps: DZ_BAR reaches 1.977 V and TOV_LATE falls to -0.085 V. INSW, the
-output of the kit's own and2_1 cell in the driver, reaches 1.980 V at the same
-corner. The plates of the TOV and input switches, and of the comparator
-switch, still fall 50 to 60 mV below VSS. A supply of 1.9 V leaves 50 mV of
-the rating for every edge, and a gate of the kit's logic library overshoots
-by more. Meeting the rating at ff_hot needs slower edges on every control net
-of the sets and the driver, or switches and drivers of the kit's thicker
-oxide with about three times the width for the same resistance and the charge
-injection to match. Either changes the plan of the capacitor sets and was not
-done here. The row stays unmet, with 1.993 V as its best figure after the
-four attempts recorded here and in note 4.8 (gates discharged into the plates
-and the plates released late, kept; a follower on VREFN and a smaller DZ
-capacitor, not kept; this change, kept).
+The oxide bench also prints how long each device stays above 1.95 V. The
+time is taken on the largest of a device's |V_GS|, |V_GD| and |V_DS|, with
+each crossing interpolated between the simulator's time points, and the
+longest stretch of any device is printed as oxide_over_ns. At ff_hot 74 of
+the 206 devices followed pass 1.95 V at some time in the cycle, by up to
+43 mV, and the longest stretch is 0.219 ns (signoff sim of oxide at tt,
+ss_cold and ff_hot, extracted core, working tree on top of commit 644c752,
+for every figure from here to the end of this note). The figure is set by
+the bootstrap of the summing-switch dummy of set B, the set that samples VO
+in the bench. At tap 4 of the transfer cycle, 21.5 ns after the rising clock
+edge at 123.3 ns, SUM_B rises and the dummy's gate is pulled to VSS by
+144.96 ns. Its bottom plate stays on VREFN until the summing switch's late
+stage has fallen at 145.2 ns, and until then the top plate holds about
+2.0 V. xm_sumd_tc (V_GD) and xm_sumd_tg (V_DS) both span the dummy's gate
+and top plate, and reach 1.993 V at VIN 0.40 V and 1.988 V at 1.40 V, above
+1.95 V for 0.212 and 0.219 ns. The same pair sets the 1.931 V at tt
+(148.5 ns), where no device passes 1.95 V. At ss_cold the 1.939 V is on the
+TOV switch of set B (xm_tov_bi, V_GS, and xm_tov_go, V_DS) at 124.3 ns with
+VIN at 1.40 V.
+
+The table lists the devices at ff_hot with the highest peaks, and the
+devices on VO, which stay above 1.95 V longest after the dummy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Voltage
+     - Peak (V)
+     - At (ns)
+     - VIN (V)
+     - Longest above 1.95 V (ns)
+   * - xm_sumd_tc, xm_sumd_tg of set B
+     - V_GD, V_DS
+     - 1.993
+     - 144.98
+     - 0.40
+     - 0.212 (0.219 at 1.40 V)
+   * - xm_tov_bd of set B
+     - V_GD
+     - 1.992
+     - 144.93
+     - 1.40
+     - 0.033
+   * - xm_tov_bd of set A
+     - V_GD
+     - 1.992
+     - 3.23
+     - 0.40
+     - 0.033
+   * - xinv_tovl_p of both sets
+     - V_DS
+     - 1.984
+     - 123.80
+     - 1.40
+     - 0.019
+   * - xm_in_bd of the input switch
+     - V_GD
+     - 1.980
+     - 3.24
+     - 0.40
+     - 0.027
+   * - xinv_insw_n, xinv_insw_p of the input switch
+     - V_GS, V_GD
+     - 1.980
+     - 3.51
+     - 1.40
+     - 0.097
+   * - xinv_inl_p of the input switch
+     - V_DS
+     - 1.980
+     - 123.81
+     - 1.40
+     - 0.018
+   * - xm_dz_bd of set A
+     - V_GD
+     - 1.977
+     - 144.92
+     - 0.40
+     - 0.023
+   * - xinv_dz_n of set A
+     - V_DS
+     - 1.977
+     - 144.85
+     - 1.40
+     - 0.016
+   * - xm_tov and xm_tov_bi of set A, xm_in, xm_preset, xm_tov_bd of set B
+     - V_GS, V_GD, V_DS
+     - 1.954 to 1.955
+     - 228.93
+     - 1.40
+     - 0.110 to 0.117
+
+The TOV, input and DZ bootstrap devices see their late-stage gates overshoot
+the supply to about 1.94 V while their bottom plates dip 35 to 53 mV below
+VSS, at the opening of the switches at 3.2 ns that starts the bench and at
+tap 4. The inverters overshoot the supply or undershoot VSS by up to 85 mV
+on their input edges (TOV_LATE falls to -0.085 V), and INSW, the output of
+the kit's and2_1 in the driver, reaches 1.980 V at 3.5 ns, 13 mV under the
+figure. With VIN at 1.40 V and d at 0, VO reaches 1.955 V at 228.9 ns during
+the ramps.
+
+Without the dummy's stretch the worst device would still be xm_tov_bd at
+1.992 V, so meeting the rating at ff_hot needs every group in the table
+brought down by 5 to 42 mV: the release of the dummy's plate, the overshoot
+and plate dip of the TOV, input and DZ bootstraps, the inverter edges and VO
+at the top of the range. The other way is switches and drivers of the kit's
+thicker oxide, with about three times the width for the same resistance and
+the charge injection to match. Either changes the plan of the capacitor
+sets and was not done here. The row stays unmet, with 1.993 V as its best
+figure after the four attempts recorded here and in note 4.8 (gates
+discharged into the plates and the plates released late, kept; a follower
+on VREFN and a smaller DZ capacitor, not kept; this change, kept).
 
 5. Simulation
 =============

@@ -168,16 +168,32 @@ def main(argv=None):
         print(f"cpu_s_per_conversion = {cpu:.1f}")
         return 0
 
-    # tester record, and the inputs beyond the range, from the first wave
+    # tester record alone
     points = tester_points()
-    beyond = [(f"beyond_{side}_code{code}", level, code) for side, (level, _, code) in BEYOND.items()]
-    if args.tester_temp is None:
-        codes, cpu = convert(points + beyond, folder, offset=offset)
-        codes, beyond_codes = codes[:len(points)], codes[len(points):]
-    else:
+    if args.tester:
         codes, cpu = convert(points, folder, offset=offset, temperature=args.tester_temp)
-        beyond_codes, more = convert(beyond, folder, offset=offset)
-        cpu += more
+        trim_code, slope, offsets = trim_from(points, codes, folder)
+        for (_, level, code), result in zip(points, codes):
+            print(f"tester_{level * 100:.0f}cv_code{code} = {result}")
+        for trim_level, value in sorted(offsets.items()):
+            print(f"offset_code{trim_level}_lsb = {value:.3f}")
+        print(f"trim_code = {trim_code}")
+        print(f"cpu_s_per_conversion = {sum(cpu) / len(cpu):.1f}")
+        return 0
+
+    # tester record, the inputs beyond the range and the model's fit, from the first wave
+    beyond = [(f"beyond_{side}_code{code}", level, code) for side, (level, _, code) in BEYOND.items()]
+    fitting = not os.environ.get("SIGNOFF_SEED") and not offset and args.tester_temp is None
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        fit_runs = pool.submit(ngspice.run_many, model.fit_jobs(folder)) if fitting else None
+        if args.tester_temp is None:
+            codes, cpu = convert(points + beyond, folder, offset=offset)
+            codes, beyond_codes = codes[:len(points)], codes[len(points):]
+        else:
+            codes, cpu = convert(points, folder, offset=offset, temperature=args.tester_temp)
+            beyond_codes, more = convert(beyond, folder, offset=offset)
+            cpu += more
+        fit_results = fit_runs.result() if fit_runs else []
     trim_code, slope, offsets = trim_from(points, codes, folder)
     untrimmed = converter.worst_error([(level, result) for (_, level, code), result in zip(points, codes) if code == UNTRIMMED])
 

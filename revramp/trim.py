@@ -25,16 +25,16 @@ TESTER_CODE_COUNT = 3
 
 # I2 follows I2(8) ((15 + code) / 23)^2, so the offset per code between two
 # codes grows with them. The window is stated on codes 0 and 8 and scaled to
-# the pair that a record holds (1.105 times for the tester's codes 4 and 8).
+# the outer codes that a record holds (1.21 times for the tester's 4 and 12).
 # On codes 0 and 8 it is -0.5 to -4 LSB a code. The first circuit gave -1.9 to
 # -2.3 there and the extracted core -2.5 to -3.2 (-2.75 to -3.5 on codes 4 and
 # 8), and I2 may be retuned to about -1, so -0.5 leaves room for the spread of
-# a retuned circuit and for the 1/8 LSB a code that quantization of the four
+# a retuned circuit and for the 1/8 LSB a code that quantization of the
 # codes can add, while a DAC that does not act gives nearly zero. Beyond -4 the
 # overshoot is nearly twice the first circuit's, and half a trim step would
 # take 2 LSB of the code-error limit.
 TESTER_PAIR = (0, 8)
-SLOPE_WINDOW = (-4.0, -0.5)                     # LSB a code on the tester pair
+SLOPE_WINDOW = (-4.0, -0.5)                     # LSB a code on codes 0 and 8
 
 
 class RecordError(ValueError):

@@ -107,17 +107,38 @@ revramp_core. The stretch rows are missed: the noise estimate is above
 
 ## 4. Production trim
 
-The tester converts 0.65 V and 1.15 V at trim codes 4 and 8 and writes the
-four codes to a record. At lower codes the fine ramp of the drawn core cannot
-take back the coarse overshoot within the low half at ss_cold (design note
-6.6). `python3 -m revramp.trim RECORD` reads the record, fits the residue
-offset as a straight line in the trim code, and prints the code whose offset
-is closest to the ideal quantization error. A record is rejected with a
-message and exit status 1 when it has a bad header, a non-numeric field, a
-code outside 0 to 1023 or a missing level, when the offset per code lies
-outside -0.5 to -4 LSB between codes 0 and 8 (scaled by the trim law for other
-pairs, -0.55 to -4.4 LSB between codes 4 and 8), or when the solved code lies
-outside 0 to 15. A code of 0 or 15 is printed with a note.
+The tester converts 0.65 V and 1.15 V at trim codes 4, 8 and 12 and writes
+the six codes to a record (format 2, below). At lower codes the fine ramp of
+the drawn core cannot take back the coarse overshoot within the low half at
+ss_cold (design note 6.6). `python3 -m revramp.trim RECORD` reads the record
+and takes the mean error of the two levels at each code as the residue offset
+there. Between the two measured codes whose offsets straddle zero, the offset
+is interpolated on the parabola through all three, and of the two codes around
+its zero the one with the smaller offset is kept. One code moves the offset by
+3 to 4 LSB and the step grows with the code, so a straight line through two
+codes could keep the worse neighbour. If no pair straddles zero, the line
+through the two codes nearest to it is extended. The procedure prints the code.
+
+The record is plain text, as in the following example.
+
+    revramp tester record 2
+    level_v trim code
+    0.65 8 256
+    1.15 8 768
+    0.65 4 267
+    1.15 4 779
+    0.65 12 243
+    1.15 12 755
+
+A record is rejected with a message and exit status 1 when it has a bad header
+(a record of format 1, with two codes, included), a non-numeric field, a code
+outside 0 to 1023, a missing level, or other than three trim codes, when the
+offset per code between the outer codes lies outside -0.5 to -4 LSB between
+codes 0 and 8 (scaled by the trim law for other pairs, -0.61 to -4.84 LSB
+between codes 4 and 12), or when the solved code lies outside 0 to 15. A code
+of 0 or 15 is printed with a note. The convert bench prints the offset left at
+the chosen code (residual_offset_lsb), the mean error of the six levels inside
+the range against an ideal stage's own codes.
 
 ## 5. Use
 
