@@ -27,7 +27,6 @@ VALID_EDGE = FIRST_EDGE + 11 * PERIOD     # twelfth rising edge
 STOP = VALID_EDGE + 16.0
 LEVELS = [converter.VREFN + step / 7 * (converter.VREFP - converter.VREFN) for step in range(8)]
 TESTER_LEVELS = (0.65, 1.15)
-TESTER_CODES = (8, 4, 12)
 UNTRIMMED = 8
 # side: (level, code it must read, trim code that pulls the level furthest into the range)
 BEYOND = {"below": (0.35, 0, 0), "above": (1.45, converter.FULL_SCALE - 1, 15)}
@@ -120,32 +119,53 @@ def convert(points, folder, workers=None, **deck):
     return [code_of(values) for values, _ in results], [cpu for _, cpu in results]
 
 
-def tester_points():
-    """(label, level, trim code) of the tester conversions of the production trim."""
-    return [(f"tester_{level:.2f}V_code{code}", level, code) for code in TESTER_CODES for level in TESTER_LEVELS]
+def tester_points(codes=trim.FIRST_CODES):
+    """(label, level, trim code) of tester conversions at the given trim codes."""
+    return [(f"tester_{level:.2f}V_code{code}", level, code) for code in codes for level in TESTER_LEVELS]
 
 
-def trim_from(points, codes, folder):
-    """Writes the tester record of the converted tester points and solves it.
-
-    Returns (trim code, offset per code, offsets by code), as trim.solve does.
-    """
+def write_record(points, codes, folder):
+    """The tester record of converted tester points, read back as the procedure reads it."""
     record = [trim.HEADER, " ".join(trim.COLUMNS)] + [f"{level} {code} {result}" for (_, level, code), result in zip(points, codes)]
     (folder / "tester_record.txt").write_text("\n".join(record) + "\n")
-    return trim.solve(trim.read_record((folder / "tester_record.txt").read_text()))
+    return trim.read_record((folder / "tester_record.txt").read_text())
+
+
+def production_trim(folder, side_points=(), **deck):
+    """The tester's two steps on transistors.
+
+    The first wave converts the tester levels at the first codes, with any side
+    points beside them; the second converts them at the two codes around the
+    zero that the first gives, where not converted yet. Returns (trim code,
+    offset per code, offsets by code, record rows, side codes, cpu seconds).
+    """
+    points = tester_points()
+    codes, cpu = convert(points + list(side_points), folder, **deck)
+    codes, side_codes = codes[:len(points)], codes[len(points):]
+    rows = write_record(points, codes, folder)
+
+    more = tester_points([code for code in trim.next_codes(rows) if code not in trim.FIRST_CODES])
+    if more:
+        results, seconds = convert(more, folder, **deck)
+        points, codes, cpu = points + more, codes + results, cpu + seconds
+        rows = write_record(points, codes, folder)
+    code, slope, offsets = trim.solve(rows)
+    return code, slope, offsets, rows, side_codes, cpu
 
 
 def compare_model(fit_results, trim_code, pairs, offsets, folder):
-    """The model's codes of the same levels at the same trim code, and its offsets at the tester codes."""
+    """The model's codes of the same levels at the same trim code, and its offsets at the tester's codes."""
     params = model.fit(fit_results)
     image = model.compile_model(folder)
-    record = model.tester_record(image, params, folder, "model_tester")
+    _, _, model_offsets = trim.solve(model.tester_record(image, params, folder, "model_tester"))
     codes = model.simulate(image, params, [(level, trim_code) for level, _ in pairs], folder, "model_levels")
     print("note: the model runs without noise here, as the transistor benches do")
     model.print_params(params)
-    for code, value in sorted(trim.offsets(record).items()):
-        print(f"model_offset_code{code}_lsb = {value:.3f}")
-        print(f"tester_offset_code{code}_lsb = {offsets[code]:.3f}")
+    for code in sorted(set(offsets) | set(model_offsets)):
+        if code in model_offsets:
+            print(f"model_offset_code{code}_lsb = {model_offsets[code]:.3f}")
+        if code in offsets:
+            print(f"tester_offset_code{code}_lsb = {offsets[code]:.3f}")
     for index, code in enumerate(codes):
         print(f"model_level{index}_code = {code}")
     print(f"model_diff_lsb = {max(abs(int(code) - result) for code, (_, result) in zip(codes, pairs))}")
@@ -157,7 +177,7 @@ def main(argv=None):
     parser.add_argument("--trim", type=int, default=UNTRIMMED)
     parser.add_argument("--offset-mv", type=float, default=0.0, help="comparator input offset added in series, for studies")
     parser.add_argument("--tester-temp", type=float, help="take the tester conversions at this temperature (C), for studies")
-    parser.add_argument("--tester", action="store_true", help="only take the tester record and solve it, for studies")
+    parser.add_argument("--tester-codes", type=int, nargs="+", help="only convert the tester levels at these codes, for studies")
     args = parser.parse_args(argv)
     offset = args.offset_mv * 1e-3
     folder = ngspice.work_folder("convert")
@@ -168,34 +188,27 @@ def main(argv=None):
         print(f"cpu_s_per_conversion = {cpu:.1f}")
         return 0
 
-    # tester record alone
-    points = tester_points()
-    if args.tester:
+    if args.tester_codes:
+        points = tester_points(args.tester_codes)
         codes, cpu = convert(points, folder, offset=offset, temperature=args.tester_temp)
-        trim_code, slope, offsets = trim_from(points, codes, folder)
         for (_, level, code), result in zip(points, codes):
             print(f"tester_{level * 100:.0f}cv_code{code} = {result}")
-        for trim_level, value in sorted(offsets.items()):
-            print(f"offset_code{trim_level}_lsb = {value:.3f}")
-        print(f"trim_code = {trim_code}")
         print(f"cpu_s_per_conversion = {sum(cpu) / len(cpu):.1f}")
         return 0
 
-    # tester record, the inputs beyond the range and the model's fit, from the first wave
+    # production trim, the inputs beyond the range and, at a corner, the model's fit
     beyond = [(f"beyond_{side}_code{code}", level, code) for side, (level, _, code) in BEYOND.items()]
     fitting = not os.environ.get("SIGNOFF_SEED") and not offset and args.tester_temp is None
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         fit_runs = pool.submit(ngspice.run_many, model.fit_jobs(folder)) if fitting else None
         if args.tester_temp is None:
-            codes, cpu = convert(points + beyond, folder, offset=offset)
-            codes, beyond_codes = codes[:len(points)], codes[len(points):]
+            trim_code, slope, offsets, rows, beyond_codes, cpu = production_trim(folder, beyond, offset=offset)
         else:
-            codes, cpu = convert(points, folder, offset=offset, temperature=args.tester_temp)
+            trim_code, slope, offsets, rows, _, cpu = production_trim(folder, offset=offset, temperature=args.tester_temp)
             beyond_codes, more = convert(beyond, folder, offset=offset)
             cpu += more
         fit_results = fit_runs.result() if fit_runs else []
-    trim_code, slope, offsets = trim_from(points, codes, folder)
-    untrimmed = converter.worst_error([(level, result) for (_, level, code), result in zip(points, codes) if code == UNTRIMMED])
+    untrimmed = converter.worst_error([(level, result) for level, code, result in rows if code == UNTRIMMED])
 
     # levels at the trimmed code
     points = [(f"level{index}", level, trim_code) for index, level in enumerate(LEVELS)]
@@ -219,6 +232,7 @@ def main(argv=None):
     print(f"code_error_lsb = {abs(converter.worst_error(pairs)):.3f}")
     if fit_results:
         compare_model([values for values, _ in fit_results], trim_code, pairs, offsets, folder)
+    print(f"conversions = {len(cpu)}")
     print(f"cpu_s_per_conversion = {sum(cpu) / len(cpu):.1f}")
     return 0
 

@@ -22,7 +22,6 @@ FIT_CODE = 8
 SETS = ("A", "B")
 # (name, d, VIN) of the cycles on each set; the d = -1 and d = +1 points put VO at VCM
 SET_POINTS = [("low", 0, 0.66), ("middle", 0, VCM), ("high", 0, 1.14), ("minus", -1, 0.65), ("plus", 1, 1.15)]
-BOOT_TIME = residue.BOOT
 STAIRCASE = (0.70, 1.10, 0.004)                 # V, sub-ADC input steps
 STROBE = 8.0                                    # ns, one decision a step
 SINE_COUNT = 4096
@@ -108,8 +107,9 @@ def ratio_deck():
     the switch opened, so the node's share of a step on VO is measured here
     rather than taken from the capacitor values.
     """
-    controls = {"sum": f"pwl(0 0 {BOOT_TIME}n 0 {BOOT_TIME + 0.15}n {{vdd}} 40n {{vdd}} 40.15n 0)",
-                "tov": f"pwl(0 0 {BOOT_TIME}n 0 {BOOT_TIME + 0.15}n {{vdd}})",
+    boot = residue.BOOT
+    controls = {"sum": f"pwl(0 0 {boot}n 0 {boot + 0.15}n {{vdd}} 40n {{vdd}} 40.15n 0)",
+                "tov": f"pwl(0 0 {boot}n 0 {boot + 0.15}n {{vdd}})",
                 "xcon": "0", "dp": "0", "dz": "0", "dn": "0", "os": "0"}
     sources = "\n".join(f"v{name}  {name}_src 0 {value}\nr{name}  {name}_src {name} 50" for name, value in controls.items())
     return f"""* revramp summing-node share of VO on a sampling set
@@ -258,12 +258,18 @@ def simulate(image, params, conversions, folder, name):
 
 
 def tester_record(image, params, folder, name):
-    """The model's own tester record, as the production tester takes it."""
-    points = [(level, code) for code in convert.TESTER_CODES for level in convert.TESTER_LEVELS]
-    codes = simulate(image, params, points, folder, name)
-    lines = [trim.HEADER, " ".join(trim.COLUMNS)] + [f"{level} {code} {result}" for (level, code), result in zip(points, codes)]
-    (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
-    return trim.read_record((folder / f"{name}.txt").read_text())
+    """The model's own tester record, taken in the tester's two steps."""
+    def taken(codes, rows=()):
+        points = [(level, code) for code in codes for level in convert.TESTER_LEVELS]
+        results = simulate(image, params, points, folder, f"{name}_{len(rows)}")
+        lines = [trim.HEADER, " ".join(trim.COLUMNS)] + [f"{level} {code} {result}" for level, code, result in rows]
+        lines += [f"{level} {code} {result}" for (level, code), result in zip(points, results)]
+        (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+        return trim.read_record((folder / f"{name}.txt").read_text())
+
+    rows = taken(trim.FIRST_CODES)
+    more = [code for code in trim.next_codes(rows) if code not in trim.FIRST_CODES]
+    return taken(more, rows) if more else rows
 
 
 #---------------------------------------- the model bench

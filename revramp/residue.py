@@ -149,9 +149,7 @@ def main():
     folder = ngspice.work_folder("residue")
 
     # production trim, as the convert bench does it
-    points = convert.tester_points()
-    codes, cpu = convert.convert(points, folder)
-    trim_code, _, _ = convert.trim_from(points, codes, folder)
+    trim_code, _, _, _, _, cpu = convert.production_trim(folder)
 
     # one transfer a point; VO = 2 VIN - VDAC across the swing on each segment
     sweep = sweep_points()

@@ -28,9 +28,7 @@ def main(argv=None):
     folder = ngspice.work_folder("sweep")
 
     # production trim
-    points = convert.tester_points()
-    codes, cpu = convert.convert(points, folder, workers=args.workers)
-    trim_code, slope, _ = convert.trim_from(points, codes, folder)
+    trim_code, slope, _, _, _, cpu = convert.production_trim(folder, workers=args.workers)
     print(f"offset_per_code_lsb = {slope:.3f}")
     print(f"trim_code = {trim_code}")
     if note := trim.end_note(trim_code):

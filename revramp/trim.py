@@ -3,14 +3,15 @@
 #-------------------------------------------------------------------------------
 """Reads a tester record and solves for the I2 trim code.
 
-The record holds conversions at two DC levels, each at three trim codes. The
-mean error of the two levels is the converter's offset at mid-scale (a gain
-error moves the two levels in opposite directions and drops out). Between the
-two measured codes whose offsets straddle zero, the offset is interpolated on
-the parabola through all three, and of the two codes around its zero the one
-with the smaller offset is kept. One trim code moves the offset by 3 to 4 LSB
-while each measured offset is known to 0.5 LSB, so a straight line through two
-codes can pick the worse neighbour.
+The tester converts two DC levels at trim codes 4 and 8 first. The mean error
+of the two levels is the converter's offset at mid-scale (a gain error moves
+the two levels in opposite directions and drops out). The offset is taken as
+linear in I2, whose DAC follows ((15 + code) / 23)^2, and the zero of that law
+gives the code nearest to it and the neighbour on the zero's other side. The
+tester then converts both levels at those two codes, and the code whose
+measured offset is the smaller is kept. One trim code moves the offset by 3 to
+4 LSB while each measured offset is known to 0.5 LSB, so a code picked from
+the first two codes alone can be the worse neighbour.
 """
 
 import sys
@@ -21,11 +22,11 @@ HEADER = "revramp tester record 2"
 FORMER_HEADER = "revramp tester record 1"
 COLUMNS = ["level_v", "trim", "code"]
 TRIM_CODES = 16
-TESTER_CODE_COUNT = 3
+FIRST_CODES = (4, 8)
 
 # I2 follows I2(8) ((15 + code) / 23)^2, so the offset per code between two
 # codes grows with them. The window is stated on codes 0 and 8 and scaled to
-# the outer codes that a record holds (1.21 times for the tester's 4 and 12).
+# the first two codes that a record holds (1.105 times for codes 4 and 8).
 # On codes 0 and 8 it is -0.5 to -4 LSB a code. The first circuit gave -1.9 to
 # -2.3 there and the extracted core -2.5 to -3.2 (-2.75 to -3.5 on codes 4 and
 # 8), and I2 may be retuned to about -1, so -0.5 leaves room for the spread of
@@ -33,7 +34,7 @@ TESTER_CODE_COUNT = 3
 # codes can add, while a DAC that does not act gives nearly zero. Beyond -4 the
 # overshoot is nearly twice the first circuit's, and half a trim step would
 # take 2 LSB of the code-error limit.
-TESTER_PAIR = (0, 8)
+WINDOW_PAIR = (0, 8)
 SLOPE_WINDOW = (-4.0, -0.5)                     # LSB a code on codes 0 and 8
 
 
@@ -46,8 +47,8 @@ def read_record(text):
     lines = [(number, line.split("#", 1)[0].strip()) for number, line in enumerate(text.splitlines(), 1)]
     lines = [(number, line) for number, line in lines if line]
     if lines and lines[0][1] == FORMER_HEADER:
-        raise RecordError(f"a record of format 1 holds two trim codes only; the record must start with '{HEADER}' "
-                          f"and hold three codes")
+        raise RecordError(f"a record of format 1 holds no conversions at the codes around the zero; "
+                          f"the record must start with '{HEADER}'")
     if not lines or lines[0][1] != HEADER:
         raise RecordError(f"the record must start with '{HEADER}'")
     if len(lines) < 2 or lines[1][1].split() != COLUMNS:
@@ -79,8 +80,6 @@ def offsets(rows):
     codes = sorted({trim for _, trim, _ in rows})
     if len(levels) != 2:
         raise RecordError(f"the record needs conversions at exactly two DC levels, not {len(levels)}")
-    if len(codes) != TESTER_CODE_COUNT:
-        raise RecordError(f"the record needs conversions at exactly {TESTER_CODE_COUNT} trim codes, not {len(codes)}")
 
     found = {}
     for trim in codes:
@@ -101,31 +100,25 @@ def law_step(low, high):
 
 def slope_window(low, high):
     """Lowest and highest offset per code that the design allows between two trim codes."""
-    scale = law_step(low, high) / law_step(*TESTER_PAIR)
+    scale = law_step(low, high) / law_step(*WINDOW_PAIR)
     return SLOPE_WINDOW[0] * scale, SLOPE_WINDOW[1] * scale
 
 
-def predicted(found, code):
-    """Offset at a trim code: the parabola through the measured codes between them, the nearest pair's line beyond."""
-    codes = sorted(found)
-    if codes[0] <= code <= codes[-1]:
-        total = 0.0
-        for known in codes:
-            weight = 1.0
-            for other in codes:
-                if other != known:
-                    weight *= (code - other) / (known - other)
-            total += weight * found[known]
-        return total
-    first, second = codes[:2] if code < codes[0] else codes[-2:]
-    return found[first] + (found[second] - found[first]) * (code - first) / (second - first)
+def law(code):
+    """I2 against its value at code 8."""
+    return ((15 + code) / 23) ** 2
 
 
-def solve(rows):
-    """(trim code, offset per code in LSB, offsets by code) for a checked record."""
-    found = offsets(rows)
-    codes = sorted(found)
-    low, high = codes[0], codes[-1]
+def first_step(found):
+    """(zero, nearest code, neighbour across the zero or None, offset per code) from the first codes.
+
+    The neighbour is None where the nearest code is at an end of the range.
+    """
+    low, high = FIRST_CODES
+    missing = [code for code in FIRST_CODES if code not in found]
+    if missing:
+        raise RecordError(f"the record needs conversions at trim codes {low} and {high}; "
+                          f"code {missing[0]} is missing")
     slope = (found[high] - found[low]) / (high - low)
     steepest, flattest = slope_window(low, high)
     if slope > flattest:
@@ -135,18 +128,38 @@ def solve(rows):
         raise RecordError(f"the offset moves by {slope:+.3f} LSB per code between codes {low} and {high}, "
                           f"outside {steepest:.2f} to {flattest:.2f} by design, so the fine overshoot is too large")
 
-    # the measured pair that straddles zero, else the line of the nearest pair
-    pairs = [(first, second) for first, second in zip(codes, codes[1:]) if found[first] * found[second] <= 0]
-    if pairs:
-        first, second = pairs[0]
-        best = min(range(first, second + 1), key=lambda code: abs(predicted(found, code)))
-    else:
-        first, second = codes[:2] if abs(found[codes[0]]) < abs(found[codes[-1]]) else codes[-2:][::-1]
-        zero = first - found[first] * (second - first) / (found[second] - found[first])
-        best = round(zero)
-        if not 0 <= best < TRIM_CODES:
-            raise RecordError(f"the offset of {found[first]:+.3f} LSB at code {first} needs trim code {best}, "
-                              f"outside 0 to {TRIM_CODES - 1}, so the part cannot be trimmed")
+    # offset = a + b law(code), zero at law(code) = -a / b
+    rise = (found[high] - found[low]) / (law(high) - law(low))
+    current = law(high) - found[high] / rise
+    if current <= 0:
+        raise RecordError(f"the offset of {found[high]:+.3f} LSB at code {high} needs less I2 than any code gives, "
+                          f"so the part cannot be trimmed")
+    zero = 23 * current ** 0.5 - 15
+    nearest = round(zero)
+    if not 0 <= nearest < TRIM_CODES:
+        raise RecordError(f"the offset of {found[high]:+.3f} LSB at code {high} needs trim code {nearest}, "
+                          f"outside 0 to {TRIM_CODES - 1}, so the part cannot be trimmed")
+    neighbour = nearest + 1 if zero >= nearest else nearest - 1
+    return zero, nearest, neighbour if 0 <= neighbour < TRIM_CODES else None, slope
+
+
+def next_codes(rows):
+    """The codes around the zero at which the tester converts both levels next."""
+    _, nearest, neighbour, _ = first_step(offsets(rows))
+    return sorted(code for code in (nearest, neighbour) if code is not None)
+
+
+def solve(rows):
+    """(trim code, offset per code in LSB, offsets by code) for a checked record."""
+    found = offsets(rows)
+    _, nearest, neighbour, slope = first_step(found)
+    candidates = [code for code in (nearest, neighbour) if code is not None]
+    missing = [code for code in candidates if code not in found]
+    if missing:
+        raise RecordError(f"the record needs conversions at trim codes {' and '.join(map(str, sorted(candidates)))}, "
+                          f"around the zero that codes {FIRST_CODES[0]} and {FIRST_CODES[1]} give; "
+                          f"code {missing[0]} is missing")
+    best = min(candidates, key=lambda code: abs(found[code]))
     return best, slope, found
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from revramp import convert, trim
+from revramp import convert, converter, trim
 
 CASES = Path(__file__).parent / "cases"
 
@@ -16,36 +16,33 @@ def solve(name):
 
 
 # known answers
-def test_high_offset_needs_more_current():
+def test_measured_neighbour_beats_the_law():
     code, slope, found = solve("trim_high_offset.txt")
-    assert found == {0: pytest.approx(16.75), 8: pytest.approx(3.75), 12: pytest.approx(-2.25)}
-    assert slope == pytest.approx(-19 / 12)
-    assert code == 10
+    assert found == {4: pytest.approx(11.75), 8: pytest.approx(3.75), 9: pytest.approx(0.75), 10: pytest.approx(-1.75)}
+    assert slope == pytest.approx(-2.0)
+    assert code == 9
 
 
-def test_low_offset_needs_less_current():
+def test_law_code_kept_when_it_measures_better():
     code, slope, found = solve("trim_low_offset.txt")
-    assert found == {8: pytest.approx(-3.25), 12: pytest.approx(-10.25), 15: pytest.approx(-14.25)}
+    assert trim.next_codes(trim.read_record((CASES / "trim_low_offset.txt").read_text())) == [6, 7]
     assert code == 6
 
 
-def test_parabola_through_the_measured_codes():
-    found = {4: 10.0, 8: -2.0, 12: -18.0}
-    assert [trim.predicted(found, code) for code in (4, 8, 12)] == [pytest.approx(10.0), pytest.approx(-2.0), pytest.approx(-18.0)]
-    assert trim.predicted(found, 6) == pytest.approx(4.5)
-    assert trim.predicted(found, 2) == pytest.approx(16.0)
-    assert trim.predicted(found, 14) == pytest.approx(-26.0)
+def test_zero_on_the_law_not_on_a_line():
+    # the line through codes 4 and 8 gives 9.9; I2's square law puts the zero at 9.65
+    found = {4: 11.75, 8: 3.75}
+    zero, nearest, neighbour, slope = trim.first_step(found)
+    assert zero == pytest.approx(23 * (1 + 3.75 / (8 / (1 - (19 / 23) ** 2))) ** 0.5 - 15)
+    assert (nearest, neighbour) == (10, 9)
+    zero, nearest, neighbour, _ = trim.first_step({4: 4.75, 8: -3.25})
+    assert (nearest, neighbour) == (6, 7)
 
 
-def test_code_nearer_the_zero_is_kept_in_both_directions():
-    rows = lambda offsets: [(level, code, 256 + round(offset) if level == 0.65 else 768 + round(offset))
-                            for code, offset in offsets.items() for level in (0.65, 1.15)]
-    # the line through codes 4 and 8 puts the zero at 7.4 in both; the step steepens in the first
-    assert trim.solve(rows({4: 10, 8: -2, 12: -22}))[0] == 8
-    assert trim.solve(rows({4: 10, 8: -2, 12: -18}))[0] == 7
-    # zero between codes 8 and 12, where the step flattens or stays
-    assert trim.solve(rows({4: 26, 8: 6, 12: -2}))[0] == 10
-    assert trim.solve(rows({4: 18, 8: 2, 12: -10}))[0] == 9
+def test_tie_keeps_the_law_code():
+    rows = [(0.65, 8, 259), (1.15, 8, 772), (0.65, 4, 267), (1.15, 4, 780),
+            (0.65, 9, 257), (1.15, 9, 769), (0.65, 10, 255), (1.15, 10, 767)]
+    assert trim.solve(rows)[0] == 10
 
 
 def test_row_order_does_not_matter():
@@ -55,7 +52,7 @@ def test_row_order_does_not_matter():
 def test_command_prints_code(capsys):
     assert trim.main([str(CASES / "trim_high_offset.txt")]) == 0
     out = capsys.readouterr().out
-    assert "trim_code = 10" in out
+    assert "trim_code = 9" in out
     assert "note:" not in out
 
 
@@ -81,10 +78,10 @@ def test_window_follows_design_law():
     ("trim_code_out_of_range.txt", "code 1024 lies outside"),
     ("trim_level_missing.txt", "exactly two DC levels"),
     ("trim_truncated.txt", "expected 3 fields"),
-    ("trim_one_code.txt", "exactly 3 trim codes"),
-    ("trim_two_codes.txt", "exactly 3 trim codes"),
-    ("trim_former_format.txt", "format 1 holds two trim codes only"),
-    ("trim_pair_missing.txt", "no conversion at 1.15 V with trim code 0"),
+    ("trim_one_code.txt", "needs conversions at trim codes 4 and 8; code 4 is missing"),
+    ("trim_no_confirmation.txt", "needs conversions at trim codes 9 and 10, around the zero that codes 4 and 8 give"),
+    ("trim_former_format.txt", "format 1 holds no conversions at the codes around the zero"),
+    ("trim_pair_missing.txt", "no conversion at 1.15 V with trim code 4"),
 ])
 def test_garbled_record_fails(name, words, capsys):
     with pytest.raises(trim.RecordError, match=words):
@@ -99,17 +96,17 @@ def test_missing_record_fails(capsys):
 
 
 def test_current_that_does_not_act_fails():
-    rows = [(0.65, 8, 259), (1.15, 8, 772), (0.65, 0, 259), (1.15, 0, 772), (0.65, 12, 259), (1.15, 12, 772)]
+    rows = [(0.65, 8, 259), (1.15, 8, 772), (0.65, 4, 259), (1.15, 4, 772)]
     with pytest.raises(trim.RecordError, match="not acting"):
         trim.solve(rows)
 
 
 # parts that cannot be trimmed
 @pytest.mark.parametrize("name, words", [
-    ("trim_dac_not_acting.txt", "-0.042 LSB per code between codes 0 and 12, outside -4.42 to -0.55 by design, so I2 is not acting"),
-    ("trim_steep_step.txt", "-5.750 LSB per code between codes 0 and 12, outside -4.42 to -0.55 by design, so the fine overshoot"),
+    ("trim_dac_not_acting.txt", "-0.125 LSB per code between codes 4 and 8, outside -4.42 to -0.55 by design, so I2 is not acting"),
+    ("trim_steep_step.txt", "-6.000 LSB per code between codes 4 and 8, outside -4.42 to -0.55 by design, so the fine overshoot"),
     ("trim_beyond_code_15.txt", "needs trim code 18, outside 0 to 15"),
-    ("trim_below_code_0.txt", "needs trim code -3, outside 0 to 15"),
+    ("trim_below_code_0.txt", "needs trim code -7, outside 0 to 15"),
 ])
 def test_untrimmable_part_fails(name, words, capsys):
     with pytest.raises(trim.RecordError, match=re.escape(words)):
@@ -120,12 +117,19 @@ def test_untrimmable_part_fails(name, words, capsys):
     assert "trim_code" not in captured.out
 
 
-def test_trim_from_converted_tester_points(tmp_path):
-    points = convert.tester_points()
-    # code 8: 0.65 V and 1.15 V read 2 LSB high; code 4: 10 LSB high; code 12: 6 LSB low
-    codes = {(0.65, 8): 258, (1.15, 8): 770, (0.65, 4): 266, (1.15, 4): 778, (0.65, 12): 250, (1.15, 12): 762}
-    code, slope, offsets = convert.trim_from(points, [codes[(level, trim_code)] for _, level, trim_code in points], tmp_path)
-    assert slope == pytest.approx(-2.0)
-    assert offsets[8] == pytest.approx(2.25)
+def test_production_trim_takes_the_second_step(tmp_path, monkeypatch):
+    # code 8: 1 LSB high; code 4: 9 LSB high; the law's zero lies at 8.56
+    table = {8: 1, 4: 9, 9: -1}
+    taken = []
+
+    def converted(points, folder, workers=None, **deck):
+        taken.append([code for _, _, code in points])
+        return [round(converter.ideal_code(level)) + table.get(code, 0) for _, level, code in points], [1.0] * len(points)
+
+    monkeypatch.setattr(convert, "convert", converted)
+    code, slope, offsets, rows, side, cpu = convert.production_trim(tmp_path, [("beyond", 1.45, 15)])
+    assert taken == [[4, 4, 8, 8, 15], [9, 9]]
+    assert sorted(offsets) == [4, 8, 9]
     assert code == 9
+    assert len(rows) == 6 and len(cpu) == 7 and len(side) == 1
     assert (tmp_path / "tester_record.txt").read_text().startswith(trim.HEADER)
