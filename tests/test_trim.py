@@ -39,6 +39,22 @@ def test_zero_on_the_law_not_on_a_line():
     assert (nearest, neighbour) == (6, 7)
 
 
+def test_worse_neighbour_of_a_line_is_not_kept():
+    rows = trim.read_record((CASES / "trim_line_kept_worse_neighbour.txt").read_text())
+    assert trim.next_codes([row for row in rows if row[1] in trim.FIRST_CODES]) == [7, 8]
+    code, _, found = trim.solve(rows)
+    assert found[7] == pytest.approx(2.25) and found[8] == pytest.approx(-1.75)
+    assert code == 8
+
+
+def test_offset_past_the_pair_is_measured_not_extended():
+    rows = trim.read_record((CASES / "trim_line_past_pair.txt").read_text())
+    assert trim.next_codes([row for row in rows if row[1] in trim.FIRST_CODES]) == [10, 11]
+    code, _, found = trim.solve(rows)
+    assert found[10] == pytest.approx(3.75) and found[11] == pytest.approx(0.25)
+    assert code == 11
+
+
 def test_tie_keeps_the_law_code():
     rows = [(0.65, 8, 259), (1.15, 8, 772), (0.65, 4, 267), (1.15, 4, 780),
             (0.65, 9, 257), (1.15, 9, 769), (0.65, 10, 255), (1.15, 10, 767)]
