@@ -950,3 +950,43 @@ The design target of 2 LSB at tt is met. At ff_hot the errors sit about
 1.5 LSB above the line over the whole range, the remainder of a trim step of
 3.5 LSB a code (signoff/pending, trim_step), and stay within the 4 LSB of
 the corner row.
+
+9. Model and trim
+=================
+
+9.1 VO moves by tens of millivolts after the sample
+---------------------------------------------------
+The model takes its residues from single residue cycles of the stage. VO at
+the fall of S, the figure that the residue bench reads, is not what the next
+cycle starts from. After S the sub-ADC's strobe and the switch edges kick the
+floating VO by 33 to 68 mV at tt before the end of the low half, and the
+summing node of the sampling set follows it. The summing switch of that set
+also carries the fine-ramp current of its 1 pF until it opens, so its node
+sits 3.4 mV below VCM when the sample is taken. The model therefore reads each
+cycle's result as the charge that the sampling set holds: VO at the end of the
+low half, less the summing node's move since S divided by the node's share of
+a step on VO. The share was first taken from the capacitor values (1.063 for
+0.941); a step on a sampling set alone gives 0.932 at tt, and the 1% between
+them was worth 0.5 mV over the kick. The share is now measured at each corner
+in the same wave as the cycles. At tt the held sample lies 0.48 to 0.56 mV
+above VO at S on the ten cycles at code 8, and 0.23 and 0.81 mV above it at
+codes 4 and 12 (the cycles of signoff sim of model at tt, commit 00447f0),
+and the model's offset is taken from it.
+
+9.2 A third tester code did not find the better neighbour
+---------------------------------------------------------
+The trim solved a straight line through the offsets at codes 4 and 8, and at
+ss, 1.7 V, 85 C with high R and C it kept code 7 (+2.4 LSB over the range)
+where code 8 leaves -1.75 LSB. A third tester code was tried first, at 12,
+with the offset interpolated on the parabola through the three codes. At that
+corner the tester read 240 and 752 at code 12 (signoff sim of the tester bench
+of benches/crossings.toml at ss_hot, cells of commit 4dcda64), which puts the
+parabola at +1.44 LSB at code 7 against -1.75 at code 8, so it kept code 7
+again, while the two levels at code 7 measure +2.25 LSB. The step between
+neighbouring codes grows faster than the square law of the DAC at that
+corner, and no fit through codes 4 to 12 resolves it to the 0.5 LSB to which
+each offset is known. The tester now takes the trim in two steps: the zero
+of the square law through codes 4 and 8 gives the nearest code and its
+neighbour across the zero, both levels are converted at those two codes, and
+the code with the smaller measured offset is kept. The part above keeps code
+8.

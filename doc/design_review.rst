@@ -373,3 +373,123 @@ completed by hand from the same decks (design note 5.8).
      - None.
      - cmfb phase margin 55.1, 54.5 and 57.6 deg (schematic preamplifier);
        the converted levels at every corner and sample above.
+
+5. Review of the drawn core
+===========================
+
+With the core drawn and every transistor row met, the landed netlists, the
+trim procedure, the noise bench and the oxide bench's waveforms were read
+again, and DC levels that the benches do not use were converted on the
+extracted core. The plan for the model, the logic and the flow was read
+before any of it was built (X6 to X9). The findings are listed below with
+the cover that exists. Figures name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Cover and figure
+   * - X1
+     - A line through the offsets at codes 4 and 8 kept code 7 at ss, 1.7 V,
+       85 C with high R and C (+2.4 LSB) where code 8 leaves -1.75 LSB, and
+       the tt record raised by 8 LSB was solved to code 11, past the pair.
+     - medium
+     - The tester takes the trim in two steps: the zero of the DAC's square
+       law through codes 4 and 8 names the nearest code and its neighbour
+       across the zero, both levels are converted there, and the code with
+       the smaller measured offset is kept (design note 9.2). A third tester
+       code with a parabola was tried first and still kept code 7. Record
+       format 2 holds the second step, and a record without it is rejected.
+     - tests/cases/trim_line_kept_worse_neighbour.txt keeps code 8 (+2.25
+       LSB measured at code 7). tests/cases/trim_line_past_pair.txt asks for
+       codes 10 and 11 and keeps 11: the part measures +3.75 and +0.25 LSB
+       there, so the line's code was the better one in that case and the
+       square law's estimate of about -2.3 LSB at code 11 did not hold.
+       convert prints residual_offset_lsb at every corner and sample.
+   * - X2
+     - The noise estimate left out the noise that the offset loop freezes on
+       its hold capacitor when CRST opens, about 39 uV at VC at ff_hot.
+     - low
+     - A closed-loop .noise at HOLD while CRST is high, integrated from
+       1/(2 T_s) up, referred to VC through the DC gains from HOLD and from
+       VC that the bench measures, printed as offset_hold_vc_uv and added
+       with the per-cycle weight. HOLD is now held at its loop value in the
+       open-loop run too (it had drifted by about 45 mV).
+     - noise: offset_hold_vc_uv 36.9 and 41.9 uV, input_noise_uv 181.8 and
+       216.4 uV at tt and ff_hot (signoff sim of noise, extracted core,
+       cells of commit 644c752), against 172.1 and 204.5 uV without the
+       term.
+   * - X3
+     - One trim code moves the offset by 2.6 to 4 LSB, and a part trimmed at
+       27 C misses 4 LSB at ff_hot.
+     - medium
+     - None yet. The DAC law and the overshoot's tracking over temperature
+       change the I1/I2 ratio and the bias, an architecture change to be
+       reviewed once the specification is complete.
+     - Listed in signoff/pending (trim_step, trim_room).
+   * - X4
+     - The switch_oxide records blamed CMOS gate edges and the kit's and2_1.
+     - low
+     - The oxide bench prints the longest time any device stays above
+       1.95 V (crossings interpolated) and the worst devices with peak, time
+       and duration. The attempt records and design note 4.10 name the
+       device that sets the figure: set B's summing-dummy bootstrap pair
+       (xm_sumd_tc V_GD, xm_sumd_tg V_DS), whose gate is pulled to VSS about
+       0.3 ns before its plate leaves VREFN. The row is unchanged.
+     - tests/test_oxide.py; oxide at ff_hot 1.9927 V for 0.219 ns (74 of
+       206 devices briefly over), tt 1.9309 V and ss_cold 1.9391 V with no
+       time above (signoff sim of oxide, extracted core, cells of commit
+       644c752).
+   * - X5
+     - Above the range a coarse decision late in the low half is read as
+       d = -1, so an input a little above 1.4 V can read as low as 767.
+     - high
+     - None yet. The sequencer must take no default decision where the
+       sub-ADC can still decide.
+     - Listed in signoff/pending (overrange_decision).
+   * - X6
+     - The planned model fits and the trim's extra conversions do not fit
+       the CI time.
+     - high
+     - The model fit is a fixed set of 12 residue cycles, one sub-ADC
+       staircase and one summing-node step, run in the first wave beside the
+       tester conversions, and convert fits at the three corners only. The
+       trim's second step adds one to four conversions a run (two where
+       code 4 or 8 is one of the pair) in a short wave of its own, because
+       the codes to convert are known only from the first.
+     - README, CPU minutes of each bench and the CI wall time.
+   * - X7
+     - Half the correction capacitor is absorbed by the trim or rejects the
+       part, and a per-cycle offset leaves SNDR unmoved.
+     - medium
+     - The planted model fault draws C2 about 3% small in both sets (a gain
+       near 2.03 in every residue), which no trim code corrects.
+     - [[fault]] tests/faults/c2_drawn_small.patch on spec:sndr.
+   * - X8
+     - A sine defined in time is 2 to 4 ppm off its bin on the 1 ps grid.
+     - medium
+     - The model's input is computed from the conversion index, and the
+       model bench first converts the same sine on an ideal stage through
+       the same sequencer and stops unless it gives 60.96 dB within 0.3 dB.
+     - tests/test_spectrum.py; model ideal_sndr_db 60.96 at tt (signoff sim
+       of model, commit 00447f0).
+   * - X9
+     - The model's offset taken from VO at S misses what the next cycle
+       starts from.
+     - medium
+     - Offset, gain and DAC levels come from the charge that the sampling
+       set holds, read at the end of the low half through the summing
+       node's measured share of VO (design note 9.1). At tt the held sample
+       lies 0.48 to 0.56 mV above VO at S, not below it.
+     - convert prints model_diff_lsb and the model's offsets beside the
+       tester record's at tt, ss_cold and ff_hot.
+   * - X10
+     - The README's first command runs the core's schematic, which reads
+       0.9 V as 526.
+     - medium
+     - None yet.
+     - Listed in signoff/pending (first_command_view).
