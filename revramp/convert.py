@@ -234,6 +234,7 @@ def main(argv=None):
         compare_model([values for values, _ in fit_results], trim_code, pairs, offsets, folder)
     print(f"conversions = {len(cpu)}")
     print(f"cpu_s_per_conversion = {sum(cpu) / len(cpu):.1f}")
+    print(f"cpu_min = {(sum(cpu) + sum(seconds for _, seconds in fit_results)) / 60:.2f}")
     return 0
 
 

@@ -305,6 +305,7 @@ def main():
     print(f"sfdr_db = {measured.sfdr_db:.2f}")
     print(f"enob = {measured.enob:.2f}")
     print(f"cpu_s_per_cycle = {sum(cpu for _, cpu in results) / len(results):.1f}")
+    print(f"cpu_min = {(sum(cpu for _, cpu in results) + sum(terms['cpu'].values())) / 60:.2f}")
     return 0
 
 

@@ -343,6 +343,7 @@ def main():
     print(f"offset_hold_vc_uv = {found['offset_hold_vc'] * 1e6:.1f}")
     print(f"sampling_ktc_uv = {found['sampling'] * 1e6:.1f}")
     print(f"residue_ktc_uv = {found['residue_ktc'] * 1e6:.1f}")
+    print(f"cpu_min = {sum(found['cpu'].values()) / 60:.2f}")
     print(f"input_noise_uv = {found['total'] * 1e6:.1f}")
     return 0
 

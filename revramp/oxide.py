@@ -280,6 +280,7 @@ def main():
     print(f"oxide_max_v = {max(volts for _, volts, _, _, _ in rows):.4f}")
     for line in longest_lines(above):
         print(line)
+    print(f"cpu_min = {sum(seconds for _, seconds in results) / 60:.2f}")
     return 0
 
 

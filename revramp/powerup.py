@@ -98,6 +98,7 @@ def main():
     print(f"sample_offset_mv = {error * 1e3:.3f}")
     print(f"sample_error_mv = {abs(error) * 1e3:.3f}")
     print(f"cpu_s_powerup = {seconds:.1f}")
+    print(f"cpu_min = {seconds / 60:.2f}")
     return 0
 
 

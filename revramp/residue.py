@@ -193,6 +193,7 @@ def main():
     print(f"gain_difference_lsb = {gap:.3f}")
     print(f"cpu_s_per_conversion = {sum(cpu) / len(cpu):.1f}")
     print(f"cpu_s_per_cycle = {sum(cycle_cpu) / len(cycle_cpu):.1f}")
+    print(f"cpu_min = {(sum(cpu) + sum(cycle_cpu)) / 60:.2f}")
     return 0
 
 

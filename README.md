@@ -140,7 +140,51 @@ of 0 or 15 is printed with a note. The convert bench prints the offset left at
 the chosen code (residual_offset_lsb), the mean error of the six levels inside
 the range against an ideal stage's own codes.
 
-## 5. Use
+## 5. Model
+
+model/revramp_model.sv is a real-number model of the macro in SystemVerilog.
+It instantiates the sequencer, rtl/revramp_logic.sv, unchanged, and writes
+the residue stage as its equations. Each residue cycle of set X gives
+
+    VO = VCM + g_X (s - VCM) - (g_X - 1) (v_DAC,X(d) - VCM) + e_X + e_trim(code)
+
+bent by b_X (VO - VCM)^2, where s is the charge that set X holds, written as
+the VO that it sampled. The other set samples VO, and the sub-ADC compares it
+with its two thresholds. The parameters, in the table below, are fitted at the
+corner being run from single residue cycles of the stage (the residue bench's
+cycle deck), a staircase on the sub-ADC and a step on a sampling set.
+
+| Parameter | Source |
+|---|---|
+| gain g_X, offset e_X and bow b_X of each set | three d = 0 cycles a set, VO at 0.42, 0.9 and 1.38 V |
+| DAC levels v_DAC,X(-1) and v_DAC,X(+1) | one d = -1 and one d = +1 cycle a set, VO at 0.9 V |
+| e_trim at codes 4 and 12, against code 8 | two cycles on set A, a parabola in the code between and beyond |
+| sub-ADC thresholds | a staircase of 4 mV steps on VO, one strobe a step |
+| summing node's share of VO | a step on VO with a sampling set's switch open |
+| noise | the noise bench's terms, from a fixed seed |
+
+The residue of a cycle is the charge that the sampling set holds once its
+summing switch has opened, read at the end of the low half through the
+summing node's share of VO, because the sub-ADC's kickback moves VO by tens of
+millivolts after S (design note 9.1). The noise is an estimate, drawn from a
+fixed seed and sized from the noise bench's .noise terms: the input sample's
+kT/C once a conversion, the residue kT/C, comparator thermal and held-offset
+terms every cycle, and the flicker term once a conversion and added in every
+cycle.
+
+The model bench (`model` in signoff/revramp.toml) fits the parameters, runs
+the production trim on the model's own tester conversions, and converts a
+-1 dBFS sine of 4096 conversions at 1021 cycles, computed from the conversion
+index. It first converts the same sine on an ideal stage through the same
+sequencer and stops unless that gives 60.96 dB within 0.3 dB. SNDR, SFDR and
+ENOB come from an FFT with no window (revramp/spectrum.py). The convert bench
+fits the same parameters in its first wave at tt, ss_cold and ff_hot, converts
+its eight levels on the model at the transistors' trim code and prints the
+largest difference as model_diff_lsb, with the model's offsets at the tester
+codes beside the tester record's. The model runs without noise there, as the
+transistor benches do.
+
+## 6. Use
 
 The tools are ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout, Python 3
 with NumPy and pytest,
