@@ -15,7 +15,7 @@ LEVELS   ?= 64
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl logic layout test signoff check convert sweep crossings trim-room offset clean
+.PHONY: all rtl logic layout test signoff check convert sweep crossings trim-room offset tester clean
 
 all: rtl logic
 
@@ -83,6 +83,14 @@ offset: all layout
 	for corner in $(STUDY_CORNERS); do for sign in high low; do \
 	  signoff sim benches/studies.toml offset_$$sign --corner $$corner --out build/studies/offset_$${sign}_$$corner || exit 1; \
 	done; done
+
+# Tester conversions at the trim codes CODES, at CORNER of STUDY_CONFIG.
+STUDY_CONFIG ?= benches/studies.toml
+CODES        ?= 4 8
+
+tester: all layout
+	TESTER_CODES="$(CODES)" signoff sim $(STUDY_CONFIG) tester --corner $(CORNER) --samples 0 \
+	  --out build/studies/tester_$(CORNER)
 
 #---------------------------------------- long DC sweep, outside CI
 # About 4 CPU minutes a conversion. WORKERS caps the parallel ngspice runs.

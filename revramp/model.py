@@ -3,11 +3,12 @@
 #-------------------------------------------------------------------------------
 """The model bench, and the model's parameters from block simulations.
 
-A dozen single residue cycles of the stage (the residue bench's cycle deck)
-and one staircase of the sub-ADC give every parameter of the model at the
-corner being run. The residue of a cycle is the charge that the other set holds
-once its summing switch has opened, read at the end of the low half, because VO
-still moves for a few hundred picoseconds after S.
+A dozen single residue cycles of the stage (the residue bench's cycle deck),
+one staircase on the sub-ADC and one step on a sampling set give every
+parameter of the model at the corner being run. The residue of a cycle is the
+charge that the other set holds once its summing switch has opened, read at
+the end of the low half, because the sub-ADC's kickback moves VO by tens of
+millivolts after S.
 """
 
 import subprocess

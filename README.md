@@ -209,6 +209,7 @@ doc/design_notes.rst, failures too.
 | `make crossings` | sources, cmfb, startup, noise, oxide and powerup at six crossed corners |
 | `make trim-room` | the eight levels at ss_cold and ff_hot with the code solved at 27 C |
 | `make offset` | convert with a 2.1 mV comparator offset of each sign at ss_cold and ff_hot |
+| `make tester CORNER=tt CODES="10 11"` | the tester levels at the given trim codes (STUDY_CONFIG=benches/crossings.toml for its crossed corners) |
 | `make layout` | the core's GDS under build/layout |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. Items not
