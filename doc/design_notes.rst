@@ -990,3 +990,26 @@ of the square law through codes 4 and 8 gives the nearest code and its
 neighbour across the zero, both levels are converted at those two codes, and
 the code with the smaller measured offset is kept. The part above keeps code
 8.
+
+9.3 The model missed the transistors by 3 LSB at ff_hot
+-------------------------------------------------------
+With the overshoot taken on a parabola through codes 4, 8 and 12, the model
+read the eight levels 2 to 3 LSB below the transistors at ff_hot (trim code 6)
+and up to 2 LSB below at ss_cold (code 9), against 1 LSB at tt (signoff sim of
+convert at each corner, commit 00447f0 with the model's fit of that tree).
+The first suspect was the input sample: set A takes VIN from a static VO and
+every later sample is taken at the end of a fine ramp, so a fit that started
+from VIN could count the tracking error in every cycle. Read before the
+transfer, that error is -0.13, +0.09 and +0.01 mV at ff_hot, ss_cold and tt,
+too small to matter; the fit now takes each set's input from its own charge
+all the same. The cause was the trim DAC. At ff_hot the transistors' offset
+moves 5.5 LSB from code 4 to 6 and 8.5 LSB from 6 to 8, and a cycle at code 6
+gives 8.33 mV of overshoot change against code 8 where the parabola gives
+7.01 mV. The convert bench now runs a cycle at its trim code beside the levels,
+the model bench one at each code of its second trim step, and the model keeps
+a table of the overshoot at every code with the measured codes as measured.
+The model then reads within 1, 2 and 1 LSB of the transistors at tt, ss_cold
+and ff_hot (the same fit run by hand through signoff sim at each corner, with
+the transistor codes of the convert runs above). At ss_cold it still reads
+about 1.5 LSB low on every level, and at code 8 its offset is 2 LSB below the
+tester's; the cause of that is not found.

@@ -73,15 +73,12 @@ module revramp_model (
         $fatal(1, "revramp_model: parameter %s is missing", key);
     endfunction
 
+    real    track_offset;               // set A's sample of VIN against VIN
     real    gain        [0:1];          // 1 + C1/C2, per set
     real    dac_level   [0:1][0:2];     // effective DAC levels for d = -1, 0, +1
     real    offset      [0:1];          // residue offset at the fit's trim code
     real    bow         [0:1];          // 1/V, residue bow about VCM
-    real    trim_fit;
-    real    trim_low;
-    real    shift_low;
-    real    trim_high;
-    real    shift_high;
+    real    shift       [0:15];         // residue offset at each trim code against the fit's
     real    threshold_high;
     real    threshold_low;
     real    reach;                      // VO above which the coarse ramp never ends
@@ -110,6 +107,7 @@ module revramp_model (
         end
         $fclose(file);
 
+        track_offset    = parameter_value("track_offset");
         gain[0]         = parameter_value("gain_a");
         gain[1]         = parameter_value("gain_b");
         dac_level[0][0] = parameter_value("dac_low_a");
@@ -122,11 +120,8 @@ module revramp_model (
         offset[1]       = parameter_value("offset_b");
         bow[0]          = parameter_value("bow_a");
         bow[1]          = parameter_value("bow_b");
-        trim_fit        = parameter_value("trim_fit");
-        trim_low        = parameter_value("trim_low");
-        shift_low       = parameter_value("shift_low");
-        trim_high       = parameter_value("trim_high");
-        shift_high      = parameter_value("shift_high");
+        for (int code_value = 0; code_value < 16; code_value++)
+            shift[code_value] = parameter_value($sformatf("shift_%0d", code_value));
         threshold_high  = parameter_value("threshold_high");
         threshold_low   = parameter_value("threshold_low");
         reach           = parameter_value("reach");
@@ -137,18 +132,6 @@ module revramp_model (
     end
 
     //---------------------------------------- equations
-    // Fine overshoot against the correction step, as a change of the residue
-    // offset from the fit's code; a parabola through the three measured codes.
-    function automatic real overshoot_shift(input real code_value);
-        real low_term;
-        real high_term;
-        low_term  = shift_low * (code_value - trim_fit) * (code_value - trim_high)
-                    / ((trim_low - trim_fit) * (trim_low - trim_high));
-        high_term = shift_high * (code_value - trim_fit) * (code_value - trim_low)
-                    / ((trim_high - trim_fit) * (trim_high - trim_low));
-        return low_term + high_term;
-    endfunction
-
     // d of a one-hot {tov, dp, dz, dn} as an index 0, 1, 2 for -1, 0, +1
     function automatic int level_index(input logic [3:0] dac);
         case (dac)
@@ -163,7 +146,7 @@ module revramp_model (
     function automatic real residue(input int set, input real held, input int level);
         real linear;
         linear = VCM + gain[set] * (held - VCM) - (gain[set] - 1.0) * (dac_level[set][level] - VCM)
-                 + offset[set] + overshoot_shift(real'(trim));
+                 + offset[set] + shift[trim];
         return linear + bow[set] * (linear - VCM) * (linear - VCM);
     endfunction
 
@@ -190,7 +173,7 @@ module revramp_model (
         int level;
 
         if (insw) begin
-            held[0] = vin + gaussian(noise_sample);
+            held[0] = vin + track_offset + gaussian(noise_sample);
             flicker = gaussian(noise_flicker);
             vo      = held[0];
             q1     <= 1'b1;

@@ -153,11 +153,11 @@ def production_trim(folder, side_points=(), **deck):
     return code, slope, offsets, rows, side_codes, cpu
 
 
-def compare_model(fit_results, trim_code, pairs, offsets, folder):
+def compare_model(params, trim_code, pairs, offsets, folder):
     """The model's codes of the same levels at the same trim code, and its offsets at the tester's codes."""
-    params = model.fit(fit_results)
     image = model.compile_model(folder)
-    _, _, model_offsets = trim.solve(model.tester_record(image, params, folder, "model_tester"))
+    (rows, _) = model.tester_record(image, params, folder, "model_tester")
+    _, _, model_offsets = trim.solve(rows)
     codes = model.simulate(image, params, [(level, trim_code) for level, _ in pairs], folder, "model_levels")
     print("note: the model runs without noise here, as the transistor benches do")
     model.print_params(params)
@@ -210,10 +210,17 @@ def main(argv=None):
         fit_results = fit_runs.result() if fit_runs else []
     untrimmed = converter.worst_error([(level, result) for level, code, result in rows if code == UNTRIMMED])
 
-    # levels at the trimmed code
+    # levels at the trimmed code, and the model's overshoot there beside them
     points = [(f"level{index}", level, trim_code) for index, level in enumerate(LEVELS)]
-    results, more = convert(points, folder, offset=offset)
+    params = model.fit([values for values, _ in fit_results]) if fit_results else None
+    extra = [trim_code] if params and trim_code not in params["measured"] else []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        extra_runs = pool.submit(ngspice.run_many, model.extra_jobs(folder, extra)) if extra else None
+        results, more = convert(points, folder, offset=offset)
+        extra_results = extra_runs.result() if extra_runs else []
     cpu += more
+    if extra_results:
+        params = model.more_shifts(params, [values for values, _ in extra_results], extra)
     pairs = list(zip(LEVELS, results))
     for index, (level, code) in enumerate(pairs):
         print(f"level{index}_v = {level:.4f}")
@@ -230,11 +237,11 @@ def main(argv=None):
     print(f"code_error_untrimmed_lsb = {abs(untrimmed):.3f}")
     print(f"residual_offset_lsb = {converter.residual_offset(pairs):.3f}")
     print(f"code_error_lsb = {abs(converter.worst_error(pairs)):.3f}")
-    if fit_results:
-        compare_model([values for values, _ in fit_results], trim_code, pairs, offsets, folder)
+    if params:
+        compare_model(params, trim_code, pairs, offsets, folder)
     print(f"conversions = {len(cpu)}")
     print(f"cpu_s_per_conversion = {sum(cpu) / len(cpu):.1f}")
-    print(f"cpu_min = {(sum(cpu) + sum(seconds for _, seconds in fit_results)) / 60:.2f}")
+    print(f"cpu_min = {(sum(cpu) + sum(seconds for _, seconds in fit_results + extra_results)) / 60:.2f}")
     return 0
 
 

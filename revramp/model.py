@@ -32,15 +32,25 @@ RTL = ["model/revramp_model.sv", "model/revramp_model_tb.sv", "rtl/revramp_logic
 
 
 #---------------------------------------- block simulations
-def held_measures(other):
-    """Residue at S and the sample that the other set holds, at the end of the low half."""
+def held_measures(active, other):
+    """Residue at S and the sample that the other set holds, at the end of the low half.
+
+    The sample that the active set took of VIN is read the same way just
+    before the transfer, because it is taken from a static VO while every
+    later one is taken at the end of a fine ramp.
+    """
     def measures(start, half_vdd):
         end = residue.STOP - 0.5
+        before = residue.RISE - 1.0
         return f""".option klu
-.save v(xstage.vo) v(xstage.xset{other.lower()}.x) v(vcm) v(xstage.s) v(q1) v(q2)
+.save v(xstage.vo) v(xstage.xset{other.lower()}.x) v(xstage.xset{active.lower()}.x) v(vcm) v(vin) v(xstage.s) v(q1) v(q2)
 .tran 0.5n {residue.STOP:.3f}n 0 2n
 .control
 run
+meas tran vin_track find v(vin) at={before:.3f}n
+meas tran vo_track find v(xstage.vo) at={before:.3f}n
+meas tran summing_track find v(xstage.xset{active.lower()}.x) at={before:.3f}n
+meas tran vcm_track find v(vcm) at={before:.3f}n
 meas tran fine_end when v(xstage.s)={half_vdd} fall=1 td={start:.3f}n
 meas tran residue find v(xstage.vo) when v(xstage.s)={half_vdd} fall=1 td={start:.3f}n
 meas tran vcm_open find v(vcm) when v(xstage.s)={half_vdd} fall=1 td={start:.3f}n
@@ -53,7 +63,8 @@ meas tran q2_end find v(q2) at={end:.3f}n
     return measures
 
 
-CYCLE_VALUES = ["fine_end", "residue", "vcm_open", "vo_end", "summing_end", "q1_end", "q2_end"]
+CYCLE_VALUES = ["fine_end", "residue", "vcm_open", "vo_end", "summing_end", "q1_end", "q2_end",
+                "vin_track", "vo_track", "summing_track", "vcm_track"]
 
 
 def cycle_points(codes=(4, 12)):
@@ -147,7 +158,7 @@ def fit_jobs(folder, codes=(4, 12)):
     jobs = []
     for name, active, segment, level, code in cycle_points(codes):
         other = "B" if active == "A" else "A"
-        deck = residue.cycle_deck(active, level, code, held_measures(other), segment=segment)
+        deck = residue.cycle_deck(active, level, code, held_measures(active, other), segment=segment)
         jobs.append((deck, folder, name, CYCLE_VALUES))
     jobs.append((staircase_deck(), folder, "fit_subadc", ["threshold_high", "threshold_low"]))
     jobs.append((ratio_deck(), folder, "fit_summing", ["summing_share"]))
@@ -162,6 +173,11 @@ def held_sample(values, share):
     return values["vo_end"] - (values["summing_end"] - values["vcm_open"]) / share
 
 
+def tracked_sample(values, share):
+    """The VO that the active set's charge of VIN stands for, just before the transfer."""
+    return values["vo_track"] - (values["summing_track"] - values["vcm_track"]) / share
+
+
 def fit(results, codes=(4, 12)):
     """Model parameters from the results of fit_jobs, in the same order."""
     points = cycle_points(codes)
@@ -171,11 +187,12 @@ def fit(results, codes=(4, 12)):
     if not 0.8 < share < 1.0:
         raise ngspice.SimulationError(f"the summing node follows VO by {share:.4f}, not a set's share")
     held = {name: held_sample(values, share) for (name, *_), values in zip(points, results)}
-    params = {}
+    level = {name: tracked_sample(values, share) for (name, *_), values in zip(points, results)}
+    tracking = [level[name] - values["vin_track"] for (name, active, *_), values in zip(points, results) if active == "A"]
+    params = {"track_offset": sum(tracking) / len(tracking)}
     for active in SETS:
         tag = active.lower()
-        level = {name: vin for name, _, vin in SET_POINTS}
-        middle = [(level[name] - VCM, held[f"fit_{tag}_{name}"]) for name in ("low", "middle", "high")]
+        middle = [(level[f"fit_{tag}_{name}"] - VCM, held[f"fit_{tag}_{name}"]) for name in ("low", "middle", "high")]
         bend, slope, constant = numpy.polyfit(*zip(*middle), 2)
         gain, offset = slope, constant - VCM
         bow = bend / slope ** 2
@@ -186,11 +203,12 @@ def fit(results, codes=(4, 12)):
         for name, key in (("minus", "low"), ("plus", "high")):
             output = held[f"fit_{tag}_{name}"]
             linear = output - bow * (output - VCM) ** 2
-            params[f"dac_{key}_{tag}"] = VCM + (VCM + gain * (level[name] - VCM) + offset - linear) / (gain - 1)
-    low, high = codes
-    params.update(trim_fit=FIT_CODE, trim_low=low, trim_high=high,
-                  shift_low=held[f"fit_a_code{low}"] - held["fit_a_middle"],
-                  shift_high=held[f"fit_a_code{high}"] - held["fit_a_middle"])
+            params[f"dac_{key}_{tag}"] = VCM + (VCM + gain * (level[f"fit_{tag}_{name}"] - VCM) + offset - linear) / (gain - 1)
+    measured = {FIT_CODE: 0.0}
+    measured.update({code: shift_of(results[index], share, params, held["fit_a_middle"], level["fit_a_middle"])
+                     for index, (name, *_, code) in enumerate(points) if code != FIT_CODE})
+    params.update(held_middle=held["fit_a_middle"], level_middle=level["fit_a_middle"], measured=measured)
+    params.update(shift_table(measured))
     thresholds = results[-2]
     params.update(threshold_high=thresholds["threshold_high"] - STAIRCASE[2] / 2,
                   threshold_low=thresholds["threshold_low"] - STAIRCASE[2] / 2)
@@ -200,13 +218,66 @@ def fit(results, codes=(4, 12)):
     return params
 
 
+def shift_of(values, share, params, held_middle, level_middle):
+    """The residue offset of a set A cycle at VCM against the fit's code, in volts."""
+    return held_sample(values, share) - held_middle - params["gain_a"] * (tracked_sample(values, share) - level_middle)
+
+
+def shift_table(measured):
+    """shift_0 to shift_15: the measured codes as they are, the others on the parabola through codes 4, 8 and 12.
+
+    The trim DAC's steps are not even (at ff_hot the offset moves 8.5 LSB from
+    code 6 to 8 and 5.5 from 4 to 6), so a code that a cycle measured keeps
+    its own figure, and what it leaves off the parabola is spread linearly to
+    the measured codes either side.
+    """
+    outer = [code for code in (4, FIT_CODE, 12) if code in measured]
+    if outer != [4, FIT_CODE, 12]:
+        raise ValueError(f"the overshoot needs cycles at codes 4, 8 and 12, not {sorted(measured)}")
+
+    def parabola(code):
+        total = 0.0
+        for known in outer:
+            weight = 1.0
+            for other in outer:
+                if other != known:
+                    weight *= (code - other) / (known - other)
+            total += weight * measured[known]
+        return total
+
+    known = sorted(measured)
+    rest = {code: measured[code] - parabola(code) for code in known}
+    table = {}
+    for code in range(trim.TRIM_CODES):
+        below = max((at for at in known if at <= code), default=known[0])
+        above = min((at for at in known if at >= code), default=known[-1])
+        share = 0.0 if above == below else (code - below) / (above - below)
+        table[f"shift_{code}"] = parabola(code) + rest[below] + share * (rest[above] - rest[below])
+    return table
+
+
+def more_shifts(params, results, codes):
+    """params with the cycles at codes, run by extra_jobs, in its overshoot table."""
+    measured = dict(params["measured"])
+    for values, code in zip(results, codes):
+        measured[code] = shift_of(values, params["summing_share"], params, params["held_middle"], params["level_middle"])
+    return dict(params, measured=measured, **shift_table(measured))
+
+
+def extra_jobs(folder, codes):
+    """Cycles of set A at VCM at more trim codes, for the overshoot table."""
+    return [(residue.cycle_deck("A", VCM, code, held_measures("A", "B")), folder, f"fit_a_code{code}", CYCLE_VALUES)
+            for code in codes]
+
+
 def ideal_params():
     """An ideal 1.5-bit stage: a 10-bit quantizer through the same sequencer."""
     params = {}
     for tag in ("a", "b"):
         params.update({f"gain_{tag}": 2.0, f"offset_{tag}": 0.0, f"bow_{tag}": 0.0, f"dac_low_{tag}": converter.VREFN,
                        f"dac_mid_{tag}": VCM, f"dac_high_{tag}": converter.VREFP})
-    params.update(trim_fit=FIT_CODE, trim_low=4, trim_high=12, shift_low=0.0, shift_high=0.0,
+    params.update({f"shift_{code}": 0.0 for code in range(trim.TRIM_CODES)})
+    params.update(track_offset=0.0,
                   threshold_high=1.025, threshold_low=0.775, reach=1.8,
                   noise_sample=0.0, noise_cycle=0.0, noise_flicker=0.0, seed=SEED)
     return params
@@ -220,11 +291,13 @@ def print_params(params, prefix="model_"):
         print(f"{prefix}bow_{tag}_mv = {params[f'bow_{tag}'] * 0.25 * 1e3:.3f}")
         print(f"{prefix}dac_step_low_{tag}_mv = {(VCM - params[f'dac_low_{tag}'] - 0.5) * 1e3:.3f}")
         print(f"{prefix}dac_step_high_{tag}_mv = {(params[f'dac_high_{tag}'] - VCM - 0.5) * 1e3:.3f}")
-    print(f"{prefix}shift_code{params['trim_low']}_mv = {params['shift_low'] * 1e3:.3f}")
-    print(f"{prefix}shift_code{params['trim_high']}_mv = {params['shift_high'] * 1e3:.3f}")
+    for code, value in sorted(params["measured"].items()):
+        if code != FIT_CODE:
+            print(f"{prefix}shift_code{code}_mv = {value * 1e3:.3f}")
     print(f"{prefix}threshold_high_v = {params['threshold_high']:.4f}")
     print(f"{prefix}threshold_low_v = {params['threshold_low']:.4f}")
     print(f"{prefix}summing_share = {params['summing_share']:.4f}")
+    print(f"{prefix}track_offset_mv = {params['track_offset'] * 1e3:.3f}")
 
 
 #---------------------------------------- Icarus runs
@@ -242,7 +315,7 @@ def simulate(image, params, conversions, folder, name):
     """Codes of (level, trim code) conversions on the model with the given parameters."""
     folder = folder.resolve()
     params_path, inputs_path, codes_path = (folder / f"{name}.{suffix}" for suffix in ("params", "inputs", "codes"))
-    params_path.write_text("".join(f"{key} {value:.9g}\n" for key, value in params.items()))
+    params_path.write_text("".join(f"{key} {value:.9g}\n" for key, value in params.items() if isinstance(value, (int, float))))
     inputs_path.write_text("".join(f"{level:.9f} {code}\n" for level, code in conversions))
     codes_path.unlink(missing_ok=True)
     command = ["vvp", "-n", str(image.resolve()), f"+params={params_path}", f"+inputs={inputs_path}", f"+codes={codes_path}"]
@@ -258,9 +331,13 @@ def simulate(image, params, conversions, folder, name):
         raise ngspice.SimulationError(f"the model run {name}: {error}") from None
 
 
-def tester_record(image, params, folder, name):
-    """The model's own tester record, taken in the tester's two steps."""
-    def taken(codes, rows=()):
+def tester_record(image, params, folder, name, measure=None):
+    """The model's own tester record, taken in the tester's two steps, and the parameters it ends with.
+
+    measure, given the codes of the second step, returns the parameters with
+    those codes' overshoot measured; without it the table's figures serve.
+    """
+    def taken(codes, params, rows=()):
         points = [(level, code) for code in codes for level in convert.TESTER_LEVELS]
         results = simulate(image, params, points, folder, f"{name}_{len(rows)}")
         lines = [trim.HEADER, " ".join(trim.COLUMNS)] + [f"{level} {code} {result}" for level, code, result in rows]
@@ -268,9 +345,11 @@ def tester_record(image, params, folder, name):
         (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
         return trim.read_record((folder / f"{name}.txt").read_text())
 
-    rows = taken(trim.FIRST_CODES)
+    rows = taken(trim.FIRST_CODES, params)
     more = [code for code in trim.next_codes(rows) if code not in trim.FIRST_CODES]
-    return taken(more, rows) if more else rows
+    if measure:
+        params = measure([code for code in more if code not in params["measured"]])
+    return (taken(more, params, rows) if more else rows), params
 
 
 #---------------------------------------- the model bench
@@ -290,8 +369,18 @@ def main():
     ideal_sndr = spectrum.measure(ideal, SINE_CYCLES).sndr_db
     spectrum.check_ideal(ideal_sndr)
 
-    # production trim on the model's own tester conversions
-    code, slope, offsets = trim.solve(tester_record(image, params, folder, "tester"))
+    # production trim on the model's own tester conversions, with the overshoot
+    # of the second step's codes measured
+    def measure(codes):
+        if not codes:
+            return params
+        results = ngspice.run_many(extra_jobs(folder, codes))
+        cycles.extend(results)
+        return more_shifts(params, [values for values, _ in results], codes)
+
+    cycles = []
+    rows, params = tester_record(image, params, folder, "tester", measure)
+    code, slope, offsets = trim.solve(rows)
 
     measured = spectrum.measure(simulate(image, params, [(level, code) for level in levels], folder, "sine"), SINE_CYCLES)
     print("note: the model's noise is sized from the noise bench's .noise estimate, not from a transient noise run")
@@ -306,7 +395,7 @@ def main():
     print(f"sfdr_db = {measured.sfdr_db:.2f}")
     print(f"enob = {measured.enob:.2f}")
     print(f"cpu_s_per_cycle = {sum(cpu for _, cpu in results) / len(results):.1f}")
-    print(f"cpu_min = {(sum(cpu for _, cpu in results) + sum(terms['cpu'].values())) / 60:.2f}")
+    print(f"cpu_min = {(sum(cpu for _, cpu in results + cycles) + sum(terms['cpu'].values())) / 60:.2f}")
     return 0
 
 

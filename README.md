@@ -158,7 +158,8 @@ cycle deck), a staircase on the sub-ADC and a step on a sampling set.
 |---|---|
 | gain g_X, offset e_X and bow b_X of each set | three d = 0 cycles a set, VO at 0.42, 0.9 and 1.38 V |
 | DAC levels v_DAC,X(-1) and v_DAC,X(+1) | one d = -1 and one d = +1 cycle a set, VO at 0.9 V |
-| e_trim at codes 4 and 12, against code 8 | two cycles on set A, a parabola in the code between and beyond |
+| e_trim(code), against code 8 | cycles on set A at codes 4 and 12 and at the trim code, a parabola through 4, 8 and 12 for the rest |
+| set A's sample of VIN against VIN | the same cycles, before the transfer |
 | sub-ADC thresholds | a staircase of 4 mV steps on VO, one strobe a step |
 | summing node's share of VO | a step on VO with a sampling set's switch open |
 | noise | the noise bench's terms, from a fixed seed |
@@ -173,12 +174,14 @@ terms every cycle, and the flicker term once a conversion and added in every
 cycle.
 
 The model bench (`model` in signoff/revramp.toml) fits the parameters, runs
-the production trim on the model's own tester conversions, and converts a
+the production trim on the model's own tester conversions (with a cycle at
+each code of the second step), and converts a
 -1 dBFS sine of 4096 conversions at 1021 cycles, computed from the conversion
 index. It first converts the same sine on an ideal stage through the same
 sequencer and stops unless that gives 60.96 dB within 0.3 dB. SNDR, SFDR and
 ENOB come from an FFT with no window (revramp/spectrum.py). The convert bench
-fits the same parameters in its first wave at tt, ss_cold and ff_hot, converts
+fits the same parameters in its first wave at tt, ss_cold and ff_hot, with a
+cycle at its trim code beside the levels, converts
 its eight levels on the model at the transistors' trim code and prints the
 largest difference as model_diff_lsb, with the model's offsets at the tester
 codes beside the tester record's. The model runs without noise there, as the
