@@ -457,10 +457,11 @@ the cover that exists. Figures name the run that made them.
      - high
      - The model fit is a fixed set of 12 residue cycles, one sub-ADC
        staircase and one summing-node step, run in the first wave beside the
-       tester conversions, and convert fits at the three corners only. The
-       trim's second step adds one to four conversions a run (two where
-       code 4 or 8 is one of the pair) in a short wave of its own, because
-       the codes to convert are known only from the first.
+       tester conversions, and one cycle at the trim code beside the levels;
+       convert fits at the three corners only. The trim's second step adds
+       two to four conversions a run (two where code 4 or 8 is one of the
+       pair) in a short wave of its own, because the codes to convert are
+       known only from the first.
      - README, CPU minutes of each bench and the CI wall time.
    * - X7
      - Half the correction capacitor is absorbed by the trim or rejects the
