@@ -409,7 +409,11 @@ the cover that exists. Figures name the run that made them.
        codes 10 and 11 and keeps 11: the part measures +3.75 and +0.25 LSB
        there, so the line's code was the better one in that case and the
        square law's estimate of about -2.3 LSB at code 11 did not hold.
-       convert prints residual_offset_lsb at every corner and sample.
+       convert, CI run at commit 24a60c6: trim codes 8, 9 and 6 at tt,
+       ss_cold and ff_hot (code 5 was kept at ff_hot before), residual
+       offset 0.667, 0.500 and -0.167 LSB, code error 1.000 LSB at every
+       corner (1.857 at ff_hot before) and 1.714, 1.000 and 1.286 LSB in the
+       samples.
    * - X2
      - The noise estimate left out the noise that the offset loop freezes on
        its hold capacitor when CRST opens, about 39 uV at VC at ff_hot.
@@ -422,7 +426,8 @@ the cover that exists. Figures name the run that made them.
      - noise: offset_hold_vc_uv 36.9 and 41.9 uV, input_noise_uv 181.8 and
        216.4 uV at tt and ff_hot (signoff sim of noise, extracted core,
        cells of commit 644c752), against 172.1 and 204.5 uV without the
-       term.
+       term. CI run at commit 24a60c6: 36.9, 35.0 and 41.9 uV, and 181.8,
+       169.0 and 216.4 uV at tt, ss_cold and ff_hot.
    * - X3
      - One trim code moves the offset by 2.6 to 4 LSB, and a part trimmed at
        27 C misses 4 LSB at ff_hot.
@@ -462,22 +467,28 @@ the cover that exists. Figures name the run that made them.
        two to four conversions a run (two where code 4 or 8 is one of the
        pair) in a short wave of its own, because the codes to convert are
        known only from the first.
-     - README, CPU minutes of each bench and the CI wall time.
+     - CI run at commit 24a60c6: 94.7 minutes and 706 CPU minutes, against
+       62 minutes and 449 CPU minutes at commit cec7b7e; convert 449 and
+       residue 154 CPU minutes, the model bench 26 and its fault about 27.
+       The README gives each bench. The 45 minute target stays listed in
+       signoff/pending (ci_time).
    * - X7
      - Half the correction capacitor is absorbed by the trim or rejects the
        part, and a per-cycle offset leaves SNDR unmoved.
      - medium
      - The planted model fault draws C2 about 3% small in both sets (a gain
        near 2.03 in every residue), which no trim code corrects.
-     - [[fault]] tests/faults/c2_drawn_small.patch on spec:sndr.
+     - [[fault]] tests/faults/c2_drawn_small.patch, caught on spec:sndr
+       at 46.34, 46.24 and 46.25 dB at tt, ss_cold and ff_hot (CI run at
+       commit 24a60c6), against 59.41, 59.59 and 58.67 dB without it.
    * - X8
      - A sine defined in time is 2 to 4 ppm off its bin on the 1 ps grid.
      - medium
      - The model's input is computed from the conversion index, and the
        model bench first converts the same sine on an ideal stage through
        the same sequencer and stops unless it gives 60.96 dB within 0.3 dB.
-     - tests/test_spectrum.py; model ideal_sndr_db 60.96 at tt (signoff sim
-       of model, commit 00447f0).
+     - tests/test_spectrum.py, tests/test_model.py; model ideal_sndr_db
+       60.96 dB at every corner (CI run at commit 24a60c6).
    * - X9
      - The model's offset taken from VO at S misses what the next cycle
        starts from.
@@ -487,7 +498,10 @@ the cover that exists. Figures name the run that made them.
        node's measured share of VO (design note 9.1). At tt the held sample
        lies 0.48 to 0.56 mV above VO at S, not below it.
      - convert prints model_diff_lsb and the model's offsets beside the
-       tester record's at tt, ss_cold and ff_hot.
+       tester record's: 1, 2 and 1 LSB at tt, ss_cold and ff_hot (CI run at
+       commit 24a60c6). The model also needed the overshoot at the trim
+       code itself (design note 9.3); at ss_cold it still reads about
+       1.5 LSB low for a cause not found.
    * - X10
      - The README's first command runs the core's schematic, which reads
        0.9 V as 526.

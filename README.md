@@ -53,57 +53,63 @@ The macro has the ports in the following table.
 
 The table below gives every row of the specification, and the project's own
 rows, with its figure at each corner. Corners are tt (1.8 V, 27 C), ss_cold
-(1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C). Where a
-bench takes the core, the figure is given on the schematic and on the
-extracted core. The schematic figures of those rows come from the whole CI
-run at commit bf90dfc, before the core was drawn into the benches. The
-extracted figures come from the whole CI run at commit cec7b7e on a clean
-clone, in which the benches read the extracted core with its parallel fingers
-merged (design note 5.9). The benches marked schematic instantiate their
-blocks from the schematics.
+(1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C). Every
+figure comes from the whole CI run at commit 24a60c6 on a clean clone, which
+ended with SIGNOFF OPEN for revramp (every row that failed stands in
+signoff/pending) and SIGNOFF PASS for revramp_core. The view column names
+what the bench simulates. Extracted means the drawn core, extracted with its
+parallel fingers merged (design note 5.9), with the other blocks from their
+schematics. Schematic means every block from its schematic. Model means the
+real-number model with its parameters from residue cycles of the extracted
+core's stage at the same corner.
 
 | Row | Limit | View | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Code error after trim, typical (LSB) | at most 3 | schematic | 1.714 | | | convert | met |
-| | | extracted | 1.000 | | | | met |
-| Code error after trim, every corner (LSB) | at most 4 | schematic | 1.714 | 1.000 | 1.429 | convert | met |
-| | | extracted | 1.000 | 1.000 | 1.857 | | met |
-| Code error before trim (LSB) | printed | schematic | 3 | 4 | 3 | convert | |
-| | | extracted | 0 | 3 | 9 | | |
-| Trim code, offset per code (LSB) | printed | schematic | 10, -1.75 | 10, -1.75 | 7, -2.125 | convert | |
-| | | extracted | 8, -3.0 | 9, -2.75 | 5, -3.5 | | |
-| Code error with mismatch, 3 samples (LSB) | at most 3 | schematic | 1.000, 1.571, 1.000 | | | convert | met |
-| | | extracted | 1.714, 1.000, 1.286 | | | | met (trim codes 9, 8, 9) |
-| Inputs beyond the range, distance from code 0 and 1023 | at most 0 | schematic | 0, 0 | 0, 0 | 0, 0 | convert | met, and in every sample |
-| | | extracted | 0, 0 | 0, 0 | 0, 0 | | met, and in every sample |
-| Residue deviation (mV) | at most 1.0 | schematic | 0.218 | 0.089 | 0.095 | residue | met |
-| | | extracted | 0.072 | 0.188 | 0.153 | | met |
-| Fine ramp margin (%) | at least 20 | schematic | 61.0 | 44.0 | 67.3 | residue | met |
-| | | extracted | 44.5 | 29.3 | 48.2 | | met |
-| Handover margin (mV) | printed | schematic | 51 | 42 | 68 | residue | |
-| | | extracted | 70 | 46 | 91 | | |
-| DAC step error (mV) | printed | schematic | -0.87 | -0.69 | -0.89 | residue | |
-| | | extracted | -0.69 | -0.54 | -0.68 | | |
+| Code error after trim, typical (LSB) | at most 3 | extracted | 1.000 | | | convert | met |
+| Code error after trim, every corner (LSB) | at most 4 | extracted | 1.000 | 1.000 | 1.000 | convert | met |
+| Code error before trim (LSB) | printed | extracted | 0 | 3 | 9 | convert | |
+| Trim code, offset per code between codes 4 and 8 (LSB) | printed | extracted | 8, -3.0 | 9, -2.75 | 6, -3.5 | convert | |
+| Offset left at the trim code (LSB) | printed | extracted | 0.667 | 0.500 | -0.167 | convert | |
+| Code error with mismatch, 3 samples (LSB) | at most 3 | extracted | 1.714, 1.000, 1.286 | | | convert | met (trim codes 9, 8, 9) |
+| Inputs beyond the range, distance from code 0 and 1023 | at most 0 | extracted | 0, 0 | 0, 0 | 0, 0 | convert | met |
+| Model against transistors on the 8 levels (LSB) | at most 2 | model, extracted | 1 | 2 | 1 | convert | met |
+| SNDR, -1 dBFS (dB) | at least 50 | model | 59.41 | 59.59 | 58.67 | model | met, and the 55 dB stretch row |
+| SFDR, -1 dBFS (dB) | at least 60 | model | 81.19 | 82.07 | 76.12 | model | met |
+| Residue deviation (mV) | at most 1.0 | extracted | 0.072 | 0.188 | 0.165 | residue | met |
+| Fine ramp margin (%) | at least 20 | extracted | 44.5 | 29.3 | 50.7 | residue | met |
+| Handover margin (mV) | printed | extracted | 70 | 46 | 91 | residue | |
+| DAC step error (mV) | printed | extracted | -0.69 | -0.54 | -0.94 | residue | |
 | Coarse headroom (V) | at least 1.4 | schematic | 1.592 | 1.533 | 1.644 | sources | met |
-| Input-referred noise, estimate (uV rms) | at most 250 | schematic | 195.9 | 179.0 | 235.3 | noise | met |
-| | | extracted | 172.1 | 160.5 | 204.5 | | met |
-| Power (mW) | at most 0.8 | schematic | 0.528 | | | power | met |
+| Input-referred noise, estimate (uV rms) | at most 250 | extracted | 181.8 | 169.0 | 216.4 | noise | met; the 150 uV stretch row is missed |
+| Power (mW) | at most 0.8 | extracted | 0.528 | | | power | met |
 | CMFB phase margin (deg) | at least 45 | schematic | 55.1 | 54.5 | 57.6 | cmfb | met |
 | Bias start-up (us) | at most 10 | schematic | 0.69 | 0.72 | 0.52 | startup | met |
 | First sample after a held reset, VO - VIN (mV) | at most 0.49 | extracted | 0.034 | 0.014 | 0.028 | powerup | met |
-| Switch device voltage (V) | at most 1.95 | extracted | 1.931 | 1.939 | 1.993 | oxide | missed at ff_hot, out of reach after four attempts |
+| Switch device voltage (V) | at most 1.95 | extracted | 1.931 | 1.939 | 1.993 | oxide | missed at ff_hot for 0.219 ns, out of reach after four attempts |
 | Fine decision time of the core (ns) | at most 5.5 | extracted | 3.603 | 4.364 | 3.443 | decision | met |
-| SNDR, SFDR, model agreement | 50 dB, 60 dB, 2 LSB | | | | | model | not built |
 | Logic bench, reset test, flow | | | | | | logic, flow | not built |
 
-The power, CMFB, start-up, sources, powerup, oxide and decision figures are
-those of the run at cec7b7e, which ended with SIGNOFF OPEN for revramp (every
-row that failed stands in signoff/pending) and SIGNOFF PASS for
-revramp_core. The stretch rows are missed: the noise estimate is above
-150 uV rms at every corner, and SNDR waits for the model. The run took
-62 minutes on 8 cores and 449 minutes of CPU (user and system), against the
-45 minute target; the run at 3a6446d, before the fingers were merged, took
-82 minutes and 536 minutes of CPU.
+The power deck takes the extracted core through the layout key, as every
+stage bench does. The fine decision time is the row of
+signoff/revramp_core.toml in the same run. The planted model fault (C2 about 3% small in
+both sets) brings SNDR to 46.34, 46.24 and 46.25 dB at tt, ss_cold and ff_hot
+in the same run, so spec:sndr catches it.
+
+The run took 94.7 minutes on 8 cores and 706 minutes of CPU (user and system,
+measured around .ci/run), against the 45 minute target. The table below gives
+each bench's CPU in that run, from the cpu_min figure that each command bench
+prints (the total of its ngspice runs) and from the file times of the decks.
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| convert | 3 corners, 3 samples, 16 to 18 conversions each, model fit at the corners | 449 (69 to 86 a run) |
+| residue | 3 corners, 4 to 8 conversions and 35 cycles each | 154 |
+| model | 3 corners, 15 to 16 cycles, a staircase, a step and the noise runs each | 26 |
+| power | tt, one conversion with the logic as gates | about 22 |
+| noise, oxide, powerup | 3 corners each | 10 |
+| sources, cmfb, startup | 3 corners each | about 6 |
+| faults | model fault at 3 corners, start-up fault | about 30 |
+| revramp_core | layout, DRC, LVS, extraction, decision bench | about 5 |
 
 ## 4. Production trim
 
