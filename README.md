@@ -113,38 +113,47 @@ prints (the total of its ngspice runs) and from the file times of the decks.
 
 ## 4. Production trim
 
-The tester converts 0.65 V and 1.15 V at trim codes 4, 8 and 12 and writes
-the six codes to a record (format 2, below). At lower codes the fine ramp of
-the drawn core cannot take back the coarse overshoot within the low half at
-ss_cold (design note 6.6). `python3 -m revramp.trim RECORD` reads the record
-and takes the mean error of the two levels at each code as the residue offset
-there. Between the two measured codes whose offsets straddle zero, the offset
-is interpolated on the parabola through all three, and of the two codes around
-its zero the one with the smaller offset is kept. One code moves the offset by
-3 to 4 LSB and the step grows with the code, so a straight line through two
-codes could keep the worse neighbour. If no pair straddles zero, the line
-through the two codes nearest to it is extended. The procedure prints the code.
+The trim is taken on the tester in two steps, at two DC levels, 0.65 V and
+1.15 V. The mean error of the two levels at a trim code is the residue offset
+there, because a gain error moves the two levels in opposite directions.
 
-The record is plain text, as in the following example.
+1. The tester converts both levels at trim codes 4 and 8 and writes the four
+   codes to a record. `python3 -m revramp.trim RECORD` then stops with exit
+   status 1 and names the two codes that it needs next: the zero of the
+   offset, taken as linear in I2, whose DAC follows ((15 + code) / 23)^2,
+   gives the nearest code and its neighbour on the zero's other side.
+2. The tester converts both levels at those two codes (where not converted
+   already) and adds them to the record.
+3. `python3 -m revramp.trim RECORD` prints the code of the two whose measured
+   offset is the smaller (the nearest code on a tie).
+
+At codes below 4 the fine ramp of the drawn core cannot take back the coarse
+overshoot within the low half at ss_cold (design note 6.6). One code moves the
+offset by 3 to 4 LSB, unevenly, and each measured offset is known to 0.5 LSB
+only, so a code solved from codes 4 and 8 alone can be the worse neighbour
+(design note 9.2). The record is plain text, as in the following example from
+the CI run at commit 24a60c6 at ss_cold.
 
     revramp tester record 2
     level_v trim code
-    0.65 8 256
-    1.15 8 768
-    0.65 4 267
-    1.15 4 779
-    0.65 12 243
-    1.15 12 755
+    0.65 4 270
+    1.15 4 782
+    0.65 8 259
+    1.15 8 771
+    0.65 9 256
+    1.15 9 768
+    0.65 10 254
+    1.15 10 767
 
 A record is rejected with a message and exit status 1 when it has a bad header
-(a record of format 1, with two codes, included), a non-numeric field, a code
-outside 0 to 1023, a missing level, or other than three trim codes, when the
-offset per code between the outer codes lies outside -0.5 to -4 LSB between
-codes 0 and 8 (scaled by the trim law for other pairs, -0.61 to -4.84 LSB
-between codes 4 and 12), or when the solved code lies outside 0 to 15. A code
-of 0 or 15 is printed with a note. The convert bench prints the offset left at
-the chosen code (residual_offset_lsb), the mean error of the six levels inside
-the range against an ideal stage's own codes.
+(a record of format 1, which holds the first step only, included), a
+non-numeric field, a code outside 0 to 1023, a missing level, no conversions
+at codes 4 and 8 or at the two codes of the second step, when the offset per
+code between codes 4 and 8 lies outside -0.55 to -4.42 LSB (-0.5 to -4 LSB
+between codes 0 and 8, scaled by the trim law), or when the zero lies outside
+codes 0 to 15. A code of 0 or 15 is printed with a note. The convert bench
+prints the offset left at the chosen code (residual_offset_lsb), the mean
+error of the six levels inside the range against an ideal stage's own codes.
 
 ## 5. Model
 
