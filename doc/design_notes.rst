@@ -1009,7 +1009,8 @@ gives 8.33 mV of overshoot change against code 8 where the parabola gives
 the model bench one at each code of its second trim step, and the model keeps
 a table of the overshoot at every code with the measured codes as measured.
 The model then reads within 1, 2 and 1 LSB of the transistors at tt, ss_cold
-and ff_hot (the same fit run by hand through signoff sim at each corner, with
-the transistor codes of the convert runs above). At ss_cold it still reads
+and ff_hot (the same fit from a scratch bench through signoff sim at each
+corner, against the transistor codes of the convert runs above, and again in
+the CI run at commit 24a60c6). At ss_cold it still reads
 about 1.5 LSB low on every level, and at code 8 its offset is 2 LSB below the
 tester's; the cause of that is not found.
