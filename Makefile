@@ -9,13 +9,12 @@ MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL       = rtl/revramp_logic.sv
 CONFIGS   = $(wildcard signoff/*.toml)
 LEVEL    ?= 0.9
-TRIM     ?= 8
 CORNER   ?= tt
 LEVELS   ?= 64
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl logic layout test signoff check convert sweep crossings trim-room offset tester clean
+.PHONY: all rtl logic layout flow test signoff check convert sweep crossings trim-room offset tester overrange clean
 
 all: rtl logic
 
@@ -49,6 +48,10 @@ build/layout/revramp_core.gds: layout/revramp_core.tcl
 	@grep -i "error" $(@D)/magic.log && exit 1 || true
 	test -s $@
 
+#---------------------------------------- stock OpenROAD flow of the sequencer
+flow:
+	flow/run.sh build/flow
+
 #---------------------------------------- checks
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -61,9 +64,12 @@ signoff: all layout
 
 check: test signoff
 
-#---------------------------------------- one conversion at tt
-convert: rtl
-	$(PYTHON) -m revramp.convert --level $(LEVEL) --trim $(TRIM)
+#---------------------------------------- one conversion on the extracted core
+# Production trim, then LEVEL at the solved code, at CORNER of benches/studies.toml.
+# WORKERS caps the parallel ngspice runs.
+convert: all layout
+	CONVERT_LEVEL=$(LEVEL) $(if $(WORKERS),CONVERT_WORKERS=$(WORKERS)) \
+	  signoff sim benches/studies.toml convert --corner $(CORNER) --samples 0 --out build/convert_$(CORNER)
 
 #---------------------------------------- studies outside CI
 # Each prints its figures; the results are recorded in doc/design_notes.rst.
@@ -91,6 +97,16 @@ CODES        ?= 4 8
 tester: all layout
 	TESTER_CODES="$(CODES)" signoff sim $(STUDY_CONFIG) tester --corner $(CORNER) --samples 0 \
 	  --out build/studies/tester_$(CORNER)
+
+# Conversions above the range at each of STUDY_CORNERS, at the trim code of
+# that corner's sign-off run (OVERRANGE_TRIM_<corner>).
+OVERRANGE_TRIM_ss_cold ?= 9
+OVERRANGE_TRIM_ff_hot  ?= 6
+
+overrange: all layout
+	$(foreach corner,$(STUDY_CORNERS),OVERRANGE_TRIM=$(or $(OVERRANGE_TRIM_$(corner)),8) \
+	  signoff sim benches/studies.toml overrange_sweep --corner $(corner) --samples 0 \
+	  --out build/studies/overrange_$(corner) &&) true
 
 #---------------------------------------- long DC sweep, outside CI
 # About 4 CPU minutes a conversion. WORKERS caps the parallel ngspice runs.

@@ -4,11 +4,11 @@
 * Logic levels arrive on the L* ports from the sequencer. The clock edge reaches
 * the gates here before any sequencer output moves, so every window below opens
 * ahead of the levels that it gates.
-.subckt driver VDD VSS CLK S
+.subckt driver VDD VSS CLK S Q1
 + LRUN LINSW LCRST LXSEL_A LXSEL_B LSUM_A LSUM_B LSMP_A LSMP_B
 + LTOV_A LDP_A LDZ_A LDN_A LTOV_B LDP_B LDZ_B LDN_B LOS_A LOS_B
 + CLKP PR RUN INSW CRST PRESET XCON_A XCON_B SUM_A SUM_B
-+ TOV_A DP_A DZ_A DN_A TOV_B DP_B DZ_B DN_B OS_A OS_B
++ TOV_A DP_A DZ_A DN_A TOV_B DP_B DZ_B DN_B OS_A OS_B EARLY
 
 *---------------------------------------- clock and delay taps
 xclk  CLK  VSS VSS VDD VDD CLKP sky130_fd_sc_hd__clkbuf_2
@@ -40,6 +40,14 @@ xxok  CLKP a3n VSS VSS VDD VDD xok sky130_fd_sc_hd__nand2_1   $ comparator free 
 xa4n  a4   VSS VSS VDD VDD a4n  sky130_fd_sc_hd__inv_1
 xdok  CLKP a4n VSS VSS VDD VDD dok sky130_fd_sc_hd__nand2_1   $ capacitor switches free until tap 4
 xhh   CLKP a4  VSS VSS VDD VDD hh  sky130_fd_sc_hd__and2_2    $ late high half
+
+*---------------------------------------- early coarse decision
+* Q1 is sampled when tap 2 falls, 24 to 40 ns into the low half. A coarse
+* decision by then with no fine one marks a residue below the range. Above it
+* the fine decision goes missing only after a coarse decision later than 75 ns,
+* or none at all.
+xa2n  a2   VSS VSS VDD VDD a2n  sky130_fd_sc_hd__inv_1
+xear  a2n  Q1  VSS VSS VDD VDD EARLY sky130_fd_sc_hd__dfxtp_1
 
 *---------------------------------------- stage controls
 xrun  LRUN  VSS VSS VDD VDD RUN  sky130_fd_sc_hd__buf_1

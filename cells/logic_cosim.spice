@@ -6,7 +6,7 @@
 * Icarus counts 0 to x and x to 1 as two rising edges. The output bridges
 * drive the kit gates of the switch drivers, as the flip-flops would, and the
 * CODE and VALID pins.
-.subckt revramp_logic VDD VSS CLK RST_N DH DL Q1 Q2
+.subckt revramp_logic VDD VSS CLK RST_N DH DL EARLY READY
 + LRUN LINSW LCRST LXSEL_A LXSEL_B LSUM_A LSUM_B LSMP_A LSMP_B
 + LTOV_A LDP_A LDZ_A LDN_A LTOV_B LDP_B LDZ_B LDN_B LOS_A LOS_B
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 VALID
@@ -16,12 +16,12 @@ xiclk CLK   VSS VSS VDD VDD bclk  sky130_fd_sc_hd__clkbuf_1
 xirst RST_N VSS VSS VDD VDD brst  sky130_fd_sc_hd__buf_1
 xidh  DH    VSS VSS VDD VDD bdh   sky130_fd_sc_hd__buf_1
 xidl  DL    VSS VSS VDD VDD bdl   sky130_fd_sc_hd__buf_1
-xiq1  Q1    VSS VSS VDD VDD bq1   sky130_fd_sc_hd__buf_1
-xiq2  Q2    VSS VSS VDD VDD bq2   sky130_fd_sc_hd__buf_1
+xiea  EARLY VSS VSS VDD VDD bea   sky130_fd_sc_hd__buf_1
+xird  READY VSS VSS VDD VDD brd   sky130_fd_sc_hd__buf_1
 
 *---------------------------------------- sequencer
-ain [bq2 bq1 bdl bdh brst bclk] [dq2 dq1 ddl ddh drst dclk] logic_in
-adut [dq2 dq1 ddl ddh drst dclk]
+ain [brd bea bdl bdh brst bclk] [drd dea ddl ddh drst dclk] logic_in
+adut [drd dea ddl ddh drst dclk]
 + [dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dosb dosa
 +  dtovb ddpb ddzb ddnb dtova ddpa ddza ddna
 +  dsmpb dsmpa dsumb dsuma dxselb dxsela dcrst dinsw drun] null sequencer

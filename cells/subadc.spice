@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------------------
 * subadc.spice  two strobed latches comparing VO with the ladder taps
 *-------------------------------------------------------------------------------
-.subckt subadc VDD VSS VO VTHH VTHL STB DH DL
+.subckt subadc VDD VSS VO VTHH VTHL STB DH DL READY
 
 *---------------------------------------- strobe delay
 * S opens the summing-node switch and strobes these latches at once. The
@@ -34,10 +34,15 @@ xm_h_rda  h_da    strobe VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15
 xm_h_rdb  h_db    strobe VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xm_h_rt   h_tail  strobe VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-xm_h_on   DH      h_oa   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xm_h_op   DH      h_oa   VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_h_dn   h_dummy h_ob   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ balances the output load
-xm_h_dp   h_dummy h_ob   VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DH is taken from the reference side, so it is high while the latch is still
+* precharged. A latch that has not resolved by the sequencer's edge then reads
+* as VO above the tap, which is right whenever the fine decision comes late.
+xm_h_on   h_above h_oa   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm_h_op   h_above h_oa   VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_h_bn   h_below h_ob   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm_h_bp   h_below h_ob   VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_h_xn   DH      h_below VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ drives the sequencer's input
+xm_h_xp   DH      h_below VDD   VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *---------------------------------------- low latch
 xm_l_tail l_tail  strobe VSS    VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -54,10 +59,16 @@ xm_l_rda  l_da    strobe VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15
 xm_l_rdb  l_db    strobe VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xm_l_rt   l_tail  strobe VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-xm_l_on   DL      l_oa   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xm_l_op   DL      l_oa   VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_l_dn   l_dummy l_ob   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xm_l_dp   l_dummy l_ob   VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_l_on   l_above l_oa   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm_l_op   l_above l_oa   VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_l_bn   l_below l_ob   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm_l_bp   l_below l_ob   VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_l_xn   DL      l_below VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm_l_xp   DL      l_below VDD   VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+*---------------------------------------- resolved flag
+* READY rises once one output of each latch has fallen.
+xready    h_above h_below l_above l_below VSS VSS VDD VDD READY sky130_fd_sc_hd__o22a_1
 
 cwire_vo VO VSS 3f  $ wire estimate, VO to both latches
 

@@ -29,19 +29,19 @@ module revramp_model (
     logic       os_a;
     logic       os_b;
 
-    // sub-ADC and phase latch outputs
-    logic dh = 1'b0;
-    logic dl = 1'b0;
-    logic q1 = 1'b1;
-    logic q2 = 1'b1;
+    // sub-ADC outputs and the stage's decision flags
+    logic dh    = 1'b0;
+    logic dl    = 1'b0;
+    logic early = 1'b1;
+    logic ready = 1'b1;
 
     revramp_logic sequencer (
         .clk    (clk),
         .rst_n  (rst_n),
         .dh     (dh),
         .dl     (dl),
-        .q1     (q1),
-        .q2     (q2),
+        .early  (early),
+        .ready  (ready),
         .run    (run),
         .insw   (insw),
         .crst   (crst),
@@ -176,8 +176,8 @@ module revramp_model (
             held[0] = vin + track_offset + gaussian(noise_sample);
             flicker = gaussian(noise_flicker);
             vo      = held[0];
-            q1     <= 1'b1;
-            q2     <= 1'b1;
+            early  <= 1'b1;
+            ready  <= 1'b1;
         end else if (run) begin
             active = xsel_a ? 0 : 1;
             level  = level_index(active == 0 ? dac_a : dac_b);
@@ -186,9 +186,10 @@ module revramp_model (
                        active == 0 ? dac_a : dac_b, $time);
             vo = residue(active, held[active], level) + gaussian(noise_cycle) + flicker;
 
-            // time-out: no coarse decision above the reach, no fine decision below VSS
-            q1 <= vo <= reach;
-            q2 <= vo >= 0.0;
+            // time-out: no coarse decision above the reach, no fine decision below
+            // VSS; a residue below VCM has its coarse decision early
+            ready <= vo >= 0.0 && vo <= reach;
+            early <= vo < VCM;
             if (vo > reach)
                 vo = reach;
             if (vo < 0.0)

@@ -114,6 +114,8 @@ def code_of(values):
 
 def convert(points, folder, workers=None, **deck):
     """Codes and CPU seconds for (label, level, trim code) points, run in parallel."""
+    if not points:
+        return [], []
     jobs = [(conversion_deck(level, code, **deck), folder, label, ["valid_rise", "vdd_level", *CODE_BITS]) for label, level, code in points]
     results = ngspice.run_many(jobs, workers=workers and min(workers, len(jobs)))
     return [code_of(values) for values, _ in results], [cpu for _, cpu in results]
@@ -173,19 +175,32 @@ def compare_model(params, trim_code, pairs, offsets, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m revramp.convert")
-    parser.add_argument("--level", type=float, help="convert this one DC level at the given trim code and print the code")
-    parser.add_argument("--trim", type=int, default=UNTRIMMED)
+    parser.add_argument("--level", type=float, help="run the production trim, then convert this one DC level at its code")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("CONVERT_WORKERS", 0)) or None,
+                        help="at most this many ngspice runs at once with --level (default: one a core)")
     parser.add_argument("--offset-mv", type=float, default=0.0, help="comparator input offset added in series, for studies")
     parser.add_argument("--tester-temp", type=float, help="take the tester conversions at this temperature (C), for studies")
     parser.add_argument("--tester-codes", type=int, nargs="+", help="only convert the tester levels at these codes, for studies")
     args = parser.parse_args(argv)
+    if args.workers is not None and args.workers < 1:
+        parser.error("--workers needs at least one run")
     offset = args.offset_mv * 1e-3
     folder = ngspice.work_folder("convert")
 
+    # one level at the production trim code
     if args.level is not None:
-        (code,), (cpu,) = convert([("level", args.level, args.trim)], folder, offset=offset)
+        trim_code, _, _, _, _, cpu = production_trim(folder, offset=offset, workers=args.workers)
+        (code,), more = convert([("level", args.level, trim_code)], folder, offset=offset, workers=args.workers)
+        ideal = converter.ideal_transfer(args.level)
+        print(f"trim_code = {trim_code}")
+        if note := trim.end_note(trim_code):
+            print(note)
+        print(f"level_v = {args.level:.4f}")
         print(f"code = {code}")
-        print(f"cpu_s_per_conversion = {cpu:.1f}")
+        print(f"ideal_code = {ideal}")
+        print(f"error_lsb = {code - ideal}")
+        print(f"conversions = {len(cpu) + len(more)}")
+        print(f"cpu_min = {(sum(cpu) + sum(more)) / 60:.2f}")
         return 0
 
     if args.tester_codes:
@@ -196,9 +211,11 @@ def main(argv=None):
         print(f"cpu_s_per_conversion = {sum(cpu) / len(cpu):.1f}")
         return 0
 
-    # production trim, the inputs beyond the range and, at a corner, the model's fit
-    beyond = [(f"beyond_{side}_code{code}", level, code) for side, (level, _, code) in BEYOND.items()]
-    fitting = not os.environ.get("SIGNOFF_SEED") and not offset and args.tester_temp is None
+    # production trim, and at a corner the inputs beyond the range and the
+    # model's fit; the rows of both hold at the corners and not in the samples
+    sampled = bool(os.environ.get("SIGNOFF_SEED"))
+    beyond = [] if sampled else [(f"beyond_{side}_code{code}", level, code) for side, (level, _, code) in BEYOND.items()]
+    fitting = not sampled and not offset and args.tester_temp is None
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         fit_runs = pool.submit(ngspice.run_many, model.fit_jobs(folder)) if fitting else None
         if args.tester_temp is None:

@@ -15,13 +15,13 @@ import sys
 from pathlib import Path
 
 PORTS = {
-    "clk": ["CLK"], "rst_n": ["RST_N"], "dh": ["DH"], "dl": ["DL"], "q1": ["Q1"], "q2": ["Q2"],
+    "clk": ["CLK"], "rst_n": ["RST_N"], "dh": ["DH"], "dl": ["DL"], "early": ["EARLY"], "ready": ["READY"],
     "run": ["LRUN"], "insw": ["LINSW"], "crst": ["LCRST"], "xsel_a": ["LXSEL_A"], "xsel_b": ["LXSEL_B"],
     "sum_a": ["LSUM_A"], "sum_b": ["LSUM_B"], "smp_a": ["LSMP_A"], "smp_b": ["LSMP_B"],
     "dac_a": ["LDN_A", "LDZ_A", "LDP_A", "LTOV_A"], "dac_b": ["LDN_B", "LDZ_B", "LDP_B", "LTOV_B"],
     "os_a": ["LOS_A"], "os_b": ["LOS_B"], "code": [f"CODE{bit}" for bit in range(10)], "valid": ["VALID"],
 }
-ORDER = ["CLK", "RST_N", "DH", "DL", "Q1", "Q2", "LRUN", "LINSW", "LCRST", "LXSEL_A", "LXSEL_B",
+ORDER = ["CLK", "RST_N", "DH", "DL", "EARLY", "READY", "LRUN", "LINSW", "LCRST", "LXSEL_A", "LXSEL_B",
          "LSUM_A", "LSUM_B", "LSMP_A", "LSMP_B", "LTOV_A", "LDP_A", "LDZ_A", "LDN_A",
          "LTOV_B", "LDP_B", "LDZ_B", "LDN_B", "LOS_A", "LOS_B", *[f"CODE{bit}" for bit in range(10)], "VALID"]
 SUPPLIES = {"VGND": "VSS", "VNB": "VSS", "VPB": "VDD", "VPWR": "VDD"}

@@ -93,17 +93,17 @@ rstb   stb_src stb 50
 
 *---------------------------------------- sub-ADC on its ladder, loaded as the sequencer loads it
 xlad   0 vrefp vcm vrefn vthh vthl vant ladder
-xadc   vdd 0 vo vthh vthl stb dh dl subadc
+xadc   vdd 0 vo vthh vthl stb dh dl ready subadc
 xldh   dh 0 0 vdd vdd ldh sky130_fd_sc_hd__buf_1
 xldl   dl 0 0 vdd vdd ldl sky130_fd_sc_hd__buf_1
 
 .option klu
-.save v(vo) v(dh) v(dl)
+.save v(vo) v(xadc.h_above) v(xadc.l_above)
 .tran 0.1n {stop:.3f}n 0 0.2n
 .control
 run
-meas tran high_at when v(dh)={half} rise=1
-meas tran low_at when v(dl)={half} rise=1
+meas tran high_at when v(xadc.h_above)={half} rise=1
+meas tran low_at when v(xadc.l_above)={half} rise=1
 meas tran threshold_high find v(vo) at=$&high_at
 meas tran threshold_low find v(vo) at=$&low_at
 .endc

@@ -86,12 +86,17 @@ meas tran q2_end find v(q2) at={STOP - 1:.3f}n
 """
 
 
-def cycle_deck(active, level, trim_code, measures=cycle_measures, segment=0):
-    """One sample of VIN on the active set and one transfer with d = segment."""
+def cycle_deck(active, level, trim_code, measures=cycle_measures, segment=0, edge_after=False):
+    """One sample of VIN on the active set and one transfer with d = segment.
+
+    With edge_after the clock rises again at the end of the transfer's low half,
+    where the sequencer reads the decision.
+    """
     trims = "\n".join(f"vtrim{bit} trim{bit} 0 {{vdd * {trim_code >> bit & 1}}}" for bit in range(4))
     stage = (ngspice.ROOT / "cells/revramp_stage.spice").read_text()
+    after = f" {START + HALF:.3f}n 0 {START + HALF + 0.2:.3f}n {{vdd}}" if edge_after else ""
     clock = (f"pwl(0 {{vdd}} {SAMPLE:.3f}n {{vdd}} {SAMPLE + 0.2:.3f}n 0 {RISE:.3f}n 0 {RISE + 0.2:.3f}n {{vdd}} "
-             f"{START:.3f}n {{vdd}} {START + 0.2:.3f}n 0)")
+             f"{START:.3f}n {{vdd}} {START + 0.2:.3f}n 0{after})")
     measures = measures(START, ngspice.corner()[1] / 2)
     return f"""* revramp residue cycle on set {active}, VIN {level:.5f} V, d = {segment}, trim code {trim_code}
 {ngspice.header()}{ngspice.netlist()}{stage}{convert.supply_sources(level)}
@@ -106,11 +111,11 @@ rclk   clk_src   clk 50
 *---------------------------------------- stage, loaded as the sequencer loads it
 xstage vdd 0 vin vrefp vcm vrefn clk trim0 trim1 trim2 trim3
 + {" ".join(port.lower() for port in STAGE_PORTS)}
-+ dh dl q1 q2 revramp_stage
++ dh dl q1 q2 early ready revramp_stage
 xldh dh 0 0 vdd vdd ldh sky130_fd_sc_hd__buf_1
 xldl dl 0 0 vdd vdd ldl sky130_fd_sc_hd__buf_1
-xlq1 q1 0 0 vdd vdd lq1 sky130_fd_sc_hd__buf_1
-xlq2 q2 0 0 vdd vdd lq2 sky130_fd_sc_hd__buf_1
+xlea early 0 0 vdd vdd lea sky130_fd_sc_hd__buf_1
+xlrd ready 0 0 vdd vdd lrd sky130_fd_sc_hd__buf_1
 
 {measures}.end
 """

@@ -8,8 +8,8 @@ module revramp_logic (
     input  logic       rst_n,
     input  logic       dh,
     input  logic       dl,
-    input  logic       q1,
-    input  logic       q2,
+    input  logic       early,
+    input  logic       ready,
     output logic       run,
     output logic       insw,
     output logic       crst,
@@ -90,12 +90,18 @@ module revramp_logic (
     endfunction
 
     // decision of the cycle that just ended
+    // READY rises once the fine decision has strobed the sub-ADC and both of its
+    // latches have resolved. Until then DH and DL read high, which decodes as
+    // +1. Without READY the cycle has timed out, and EARLY (Q1 sampled 24 to
+    // 40 ns into the low half) tells the two ends apart. A coarse decision that
+    // early with no fine one lies below the range, while a coarse decision that
+    // comes later or never lies above it.
     assign residue_cycle = cycle >= 4'd1 && cycle <= 4'd9;
-    assign timed_out     = residue_cycle && !(q1 && q2);
+    assign timed_out     = residue_cycle && !ready;
 
     always_comb begin
         if (timed_out)
-            decision = q1 ? -2'sd1 : 2'sd1;
+            decision = early ? -2'sd1 : 2'sd1;
         else if (dh)
             decision = 2'sd1;
         else if (!dl)

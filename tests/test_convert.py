@@ -41,6 +41,45 @@ def test_corner_run_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert "cpu_min" in figures
 
 
+def test_level_run_converts_at_the_trim_code(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    asked = []
+
+    def counted(points, folder, workers=None, **deck):
+        asked.append((len(points), workers))
+        return converted(points, folder, workers, **deck)
+
+    monkeypatch.setattr(convert, "convert", counted)
+    monkeypatch.setattr(ngspice, "run_many", lambda jobs, workers=None: pytest.fail("no fit with --level"))
+    assert convert.main(["--level", "0.9", "--workers", "3"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert figures["trim_code"] == "9"
+    assert figures["code"] == "511" and figures["ideal_code"] == "512" and figures["error_lsb"] == "-1"
+    assert figures["conversions"] == "7"
+    assert float(figures["cpu_min"]) == pytest.approx(7 / 60, abs=1e-2)
+    assert asked == [(4, 3), (2, 3), (1, 3)]
+
+
+def test_level_run_takes_workers_from_the_environment(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("CONVERT_WORKERS", "2")
+    asked = []
+
+    def counted(points, folder, workers=None, **deck):
+        asked.append(workers)
+        return converted(points, folder, workers, **deck)
+
+    monkeypatch.setattr(convert, "convert", counted)
+    assert convert.main(["--level", "1.15"]) == 0
+    assert set(asked) == {2}
+    assert "ideal_code = 768" in capsys.readouterr().out
+
+
+def test_trim_option_is_gone():
+    with pytest.raises(SystemExit):
+        convert.main(["--level", "0.9", "--trim", "7"])
+
+
 def test_sample_run_fits_no_model(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_SEED", "2")

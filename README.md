@@ -208,9 +208,22 @@ The tools are ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout, Python 3
 with NumPy and pytest,
 the sky130A PDK under $PDK_ROOT, and the sign-off command `signoff`, which the
 project needs and does not contain. The following command converts one DC
-level at tt on transistors, with the sequencer acting, and prints the code.
+level (LEVEL, in volts) on transistors, with the sequencer acting.
 
-    make convert LEVEL=0.9 TRIM=7
+    make convert LEVEL=0.9
+
+It builds the sequencer views and the core's layout, then runs the convert
+bench of benches/studies.toml through `signoff sim` at tt (CORNER=ss_cold or
+ff_hot for another corner), with the extracted core in the stage. The bench
+takes the production trim of section 4 as the convert bench of
+signoff/revramp.toml does, without the model fit, and converts LEVEL at the
+trim code that it solves. It prints the trim code, the code, the code of an
+ideal stage with the sequencer's redundancy correction (ideal_code), the
+difference in LSB (error_lsb) and the CPU minutes of its ngspice runs
+(cpu_min), and leaves its decks and logs in build/convert_tt. At tt, 0.9 V
+read 513 at trim code 8 against an ideal 512. The 7 conversions took 34.5 CPU
+minutes and 21 minutes of wall time with WORKERS=3, which caps the ngspice
+runs at three at once (one a core when unset).
 
 The following command builds the sequencer views and the core's layout, runs
 the tests, and then runs `signoff run` on each configuration in signoff/.
