@@ -112,7 +112,7 @@ overrange: all layout
 # About 4 CPU minutes a conversion. WORKERS caps the parallel ngspice runs.
 sweep: rtl layout
 	SWEEP_LEVELS=$(LEVELS) $(if $(WORKERS),SWEEP_WORKERS=$(WORKERS)) \
-	  signoff sim benches/sweep.toml sweep --corner $(CORNER)
+	  signoff sim benches/sweep.toml sweep --corner $(CORNER) --samples 0 --out build/studies/sweep_$(CORNER)
 
 clean:
 	rm -rf build

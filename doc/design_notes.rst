@@ -35,6 +35,60 @@ flip-flops 0.3 ns of clock-to-output delay, as the kit's flip-flops have, and
 the windows start from the clock pin through one buffer, 0.36 ns ahead of any
 level at ss_cold (driver timing run at the three corners).
 
+1.4 A late coarse decision read as d = -1 above the range
+---------------------------------------------------------
+Above the range the coarse ramp leaves its headroom and the coarse decision
+moves from about 50 ns into the low half to never over a few millivolts of
+target. The sequencer took a missing fine decision as d = -1, and a fine
+decision in the last 3 ns left both sub-ADC latches unresolved at the edge,
+which also read as -1, so an input just above 1.4 V could read 767. Single
+residue cycles on set A at d = 0 and trim code 8 reproduced it at 1.352714 V
+at ss_cold and 1.404429 V at tt (signoff sim of overrange, extracted core,
+cells of commit db17c3e).
+
+The sequencer now reads READY, which the sub-ADC raises once both latches
+have resolved, and EARLY, Q1 sampled by a kit flip-flop in the switch driver
+at delay tap 2. Without READY it takes -1 if EARLY is high (the coarse
+decision came at once and the fine ramp cannot reach its target, which happens
+only below the range) and +1 if not. DH and DL come from the reference side of
+each latch, so they read high until the latch resolves, and a fine decision
+that races the edge above the range gives +1 whichever way READY falls (design
+review, T1). The overrange bench brackets the last target that decides at
+each corner and fills the bracket, so that three or more coarse decisions land
+in the last 15 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tap 2 (ns into the low half)
+     - Cycles in the last 15 ns
+     - Latest coarse decision with READY (ns)
+     - Wrong decisions
+   * - tt
+     - 28.9
+     - 4
+     - 76.6
+     - 0
+   * - ss_cold
+     - 39.5
+     - 3
+     - 73.2
+     - 0
+   * - ff_hot
+     - 23.6
+     - 3
+     - 78.8
+     - 0
+
+1.5 Ten decisions, not nine
+---------------------------
+The sequencer takes d1 from the sub-ADC on the tracked input at the end of
+cycle 0 and one decision in each of cycles 1 to 9, so the correction sums ten
+decisions and D spans +-1023. The logic bench therefore runs every one of the
+3^10 = 59049 patterns of decisions against its own reference, in about one CPU
+minute with the model's ramp of 4104 levels beside it.
+
 2. Comparator
 =============
 

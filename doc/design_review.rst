@@ -453,9 +453,20 @@ the cover that exists. Figures name the run that made them.
      - Above the range a coarse decision late in the low half is read as
        d = -1, so an input a little above 1.4 V can read as low as 767.
      - high
-     - None yet. The sequencer must take no default decision where the
-       sub-ADC can still decide.
-     - Listed in signoff/pending (overrange_decision).
+     - The sub-ADC gives READY once both latches have resolved, and its
+       outputs read high until then. The switch driver samples Q1 at delay
+       tap 2 (23.6, 28.9 and 39.5 ns into the low half at ff_hot, tt and
+       ss_cold) as EARLY. The sequencer takes d from DH and DL when READY is
+       high, and otherwise -1 if EARLY is high and +1 if not (design note
+       1.4). The review's own fix, a strobe in every low half read after the
+       edge, needs the sequencer to read later than the rising edge, so a
+       different rule was built and reviewed in section 6.
+     - overrange at every corner: 0 wrong decisions in 12 cycles each, with
+       3, 4 and 3 coarse decisions in the last 15 ns at ss_cold, tt and
+       ff_hot; read through Q1 and Q2 as before, the cycles at 1.352714 V
+       (ss_cold) and 1.404429 V (tt) give d = -1 (signoff sim of overrange,
+       extracted core, cells of commit db17c3e). make overrange: design
+       note 1.4. The logic bench's timing section.
    * - X6
      - The planned model fits and the trim's extra conversions do not fit
        the CI time.
@@ -506,5 +517,109 @@ the cover that exists. Figures name the run that made them.
      - The README's first command runs the core's schematic, which reads
        0.9 V as 526.
      - medium
-     - None yet.
-     - Listed in signoff/pending (first_command_view).
+     - `make convert LEVEL=0.9` builds the layout and runs the production
+       trim and then the level through `signoff sim` on the extracted core
+       (benches/studies.toml, bench convert), and prints the trim code, the
+       code, the ideal code, the error and the CPU minutes. The README's
+       results name the view of each bench.
+     - At tt, 0.9 V reads 513 against 512 at trim code 8, 7 conversions
+       and 34.5 CPU minutes, 20.8 minutes with three runs at a time (signoff
+       sim of convert in benches/studies.toml, extracted core, working tree
+       of commit db17c3e before the sub-ADC's output polarity changed).
+
+6. Review of the time-out rule
+==============================
+
+The repair of X5 changes the plan's rule for a residue cycle whose decision
+comes late or never (sections 2 and 4 of the plan). The change was first built
+and run on the overrange bench at the three corners, and then reviewed by a
+reviewer who had no part in it and who read only the specification and the
+changed plan, without simulations. The findings are listed below. T1 changed
+the design; the others are answered by what the design already does or stay
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Cover and figure
+   * - T1
+     - READY and DH or DL reach the sequencer's flip-flops through
+       different paths. A fine decision that ends within a gate delay of the
+       rising edge can be taken with READY high and DH and DL still at their
+       reset value, which then decoded as d = -1, so an input above the
+       range reads 767.
+     - high
+     - DH and DL are now taken from the reference side of each latch, so
+       they read high while the latch is precharged and high again when VO
+       lies above its tap. Above the range DH and DL never move, so READY,
+       metastable or not, selects between two decisions that are both +1.
+       In range every fine decision comes by 66.7 ns (fine_ramp_margin) and
+       READY about 3 ns later, and below the range the fine decision never
+       comes.
+     - overrange at every corner: DH = DL = 1 at the edge in every cycle
+       without READY, 0 wrong decisions (signoff sim of overrange, extracted
+       core, cells of commit db17c3e). The logic bench drives the latches
+       high while precharged.
+   * - T2
+     - A trim code with a weak fine ramp (code 0 at ss_cold) can leave an
+       in-range cycle without READY, and EARLY then gives -1 to a target near
+       the top.
+     - medium
+     - None. The trim solves codes 6 to 9 at the corners and in the
+       samples. The former rule failed the same cycles.
+     - Listed in signoff/pending (low_code_fine_ramp).
+   * - T3
+     - Far below the range Q1 must set as soon as the low half starts, or
+       EARLY reads low and the code reads 255 in place of 0.
+     - medium
+     - The phase latch sets Q1 on the level of the comparator's output
+       while ACTIVE is high, with no edge needed (SET1B is a NAND of ACTIVE
+       and CMP).
+     - convert: 0.35 V at trim code 0 must read 0 at every corner
+       (beyond_below).
+   * - T4
+     - No test in CI drives the new path; a swapped EARLY could pass.
+     - medium
+     - The overrange bench at every corner, the logic bench's time-out and
+       timing sections, and the beyond-range conversions.
+     - overrange, logic and convert in the sign-off run.
+   * - T5
+     - The plan does not say how d1 of cycle 0, reset and the first cycle
+       are taken under the new rule.
+     - medium
+     - The sequencer reads READY and EARLY only in cycles 1 to 9, takes d1
+       from DH and DL, and starts at cycle 10 after reset. The sub-ADC is
+       precharged in every high half from a tap after the edge. EARLY is
+       sampled again in every low half before the sequencer reads it.
+     - The logic bench's reset and mid-conversion reset sections.
+   * - T6
+     - The tap that samples EARLY is an analog timer that the plan does
+       not list.
+     - low
+     - Tap 2 is the existing RC delay on res_high_po and MIM that already
+       ends the comparator's auto-zero. It falls 23.6 to 39.5 ns into the
+       low half. Below the range Q1 sets within the comparator's decision
+       time, and above the range a cycle times out only after a coarse
+       decision later than 75 ns.
+     - overrange prints the tap's time at each corner. Mismatch of the tap
+       is not simulated.
+   * - T7
+     - The EARLY flip-flop loads Q1 in the drawn core and its clock may
+       disturb the fine decision.
+     - low
+     - Q1 drives the flip-flop's D input in place of the sequencer's input
+       buffer, a load of the same size, so the core is not redrawn. The
+       flip-flop sits in the switch driver beside the other tap gates.
+     - residue, with fine margin and handover at every corner in the
+       sign-off run.
+   * - T8
+     - The flow checks nothing at the analog interface.
+     - low
+     - The flow's SDC sets the input delays of DH, DL, EARLY and READY and
+       the output delays of the switch controls from the driver's taps.
+     - flow.

@@ -126,13 +126,6 @@ def tester_points(codes=trim.FIRST_CODES):
     return [(f"tester_{level:.2f}V_code{code}", level, code) for code in codes for level in TESTER_LEVELS]
 
 
-def write_record(points, codes, folder):
-    """The tester record of converted tester points, read back as the procedure reads it."""
-    record = [trim.HEADER, " ".join(trim.COLUMNS)] + [f"{level} {code} {result}" for (_, level, code), result in zip(points, codes)]
-    (folder / "tester_record.txt").write_text("\n".join(record) + "\n")
-    return trim.read_record((folder / "tester_record.txt").read_text())
-
-
 def production_trim(folder, side_points=(), **deck):
     """The tester's two steps on transistors.
 
@@ -141,16 +134,17 @@ def production_trim(folder, side_points=(), **deck):
     zero that the first gives, where not converted yet. Returns (trim code,
     offset per code, offsets by code, record rows, side codes, cpu seconds).
     """
-    points = tester_points()
-    codes, cpu = convert(points + list(side_points), folder, **deck)
-    codes, side_codes = codes[:len(points)], codes[len(points):]
-    rows = write_record(points, codes, folder)
+    side_codes, cpu = [], []
 
-    more = tester_points([code for code in trim.next_codes(rows) if code not in trim.FIRST_CODES])
-    if more:
-        results, seconds = convert(more, folder, **deck)
-        points, codes, cpu = points + more, codes + results, cpu + seconds
-        rows = write_record(points, codes, folder)
+    def tested(codes):
+        points = tester_points(codes)
+        extra = list(side_points) if not cpu else []
+        codes_read, seconds = convert(points + extra, folder, **deck)
+        side_codes.extend(codes_read[len(points):])
+        cpu.extend(seconds)
+        return [(level, code, result) for (_, level, code), result in zip(points, codes_read)]
+
+    rows = trim.take(tested, folder / "tester_record.txt")
     code, slope, offsets = trim.solve(rows)
     return code, slope, offsets, rows, side_codes, cpu
 

@@ -337,19 +337,20 @@ def tester_record(image, params, folder, name, measure=None):
     measure, given the codes of the second step, returns the parameters with
     those codes' overshoot measured; without it the table's figures serve.
     """
-    def taken(codes, params, rows=()):
-        points = [(level, code) for code in codes for level in convert.TESTER_LEVELS]
-        results = simulate(image, params, points, folder, f"{name}_{len(rows)}")
-        lines = [trim.HEADER, " ".join(trim.COLUMNS)] + [f"{level} {code} {result}" for level, code, result in rows]
-        lines += [f"{level} {code} {result}" for (level, code), result in zip(points, results)]
-        (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
-        return trim.read_record((folder / f"{name}.txt").read_text())
+    state = {"params": params, "runs": 0}
 
-    rows = taken(trim.FIRST_CODES, params)
-    more = [code for code in trim.next_codes(rows) if code not in trim.FIRST_CODES]
-    if measure:
-        params = measure([code for code in more if code not in params["measured"]])
-    return (taken(more, params, rows) if more else rows), params
+    def tested(codes):
+        points = [(level, code) for code in codes for level in convert.TESTER_LEVELS]
+        results = simulate(image, state["params"], points, folder, f"{name}_{state['runs']}")
+        state["runs"] += len(points)
+        return [(level, code, result) for (level, code), result in zip(points, results)]
+
+    def between(more):
+        if measure:
+            state["params"] = measure([code for code in more if code not in state["params"]["measured"]])
+
+    rows = trim.take(tested, folder / f"{name}.txt", between)
+    return rows, state["params"]
 
 
 #---------------------------------------- the model bench

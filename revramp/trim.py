@@ -163,6 +163,30 @@ def solve(rows):
     return best, slope, found
 
 
+def record_text(rows):
+    """A tester record of (level, trim, code) rows."""
+    return "\n".join([HEADER, " ".join(COLUMNS)] + [f"{level} {trim} {code}" for level, trim, code in rows]) + "\n"
+
+
+def take(convert, path, between=None):
+    """The tester's two steps on one part; returns the record's rows.
+
+    convert(codes) gives (level, trim, code) rows of both tester levels at each
+    trim code. The record is written to path after each step and read back as
+    the procedure reads it. between, if given, is called with the codes of the
+    second step before they are converted.
+    """
+    path.write_text(record_text(convert(FIRST_CODES)))
+    rows = read_record(path.read_text())
+    more = [code for code in next_codes(rows) if code not in FIRST_CODES]
+    if between:
+        between(more)
+    if more:
+        path.write_text(record_text(rows + list(convert(more))))
+        rows = read_record(path.read_text())
+    return rows
+
+
 def end_note(code):
     """A note for a code at either end of the range, else None."""
     if code in (0, TRIM_CODES - 1):

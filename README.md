@@ -236,11 +236,13 @@ doc/design_notes.rst, failures too.
 
 | Target | What it runs |
 |---|---|
-| `make sweep CORNER=tt LEVELS=64` | production trim, then a DC sweep of LEVELS levels at one corner |
+| `make sweep CORNER=tt LEVELS=64` | production trim, then a DC sweep of LEVELS levels at one corner, into build/studies/sweep_CORNER |
 | `make crossings` | sources, cmfb, startup, noise, oxide and powerup at six crossed corners |
 | `make trim-room` | the eight levels at ss_cold and ff_hot with the code solved at 27 C |
 | `make offset` | convert with a 2.1 mV comparator offset of each sign at ss_cold and ff_hot |
 | `make tester CORNER=tt CODES="10 11"` | the tester levels at the given trim codes (STUDY_CONFIG=benches/crossings.toml for its crossed corners) |
+| `make overrange` | conversions from 1.400 to 1.460 V at ss_cold and ff_hot, with levels aimed at the late-decision windows |
+| `make flow` | the stock OpenROAD flow on the sequencer (also the flow bench of the sign-off run) |
 | `make layout` | the core's GDS under build/layout |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. Items not
