@@ -42,12 +42,13 @@ xdok  CLKP a4n VSS VSS VDD VDD dok sky130_fd_sc_hd__nand2_1   $ capacitor switch
 xhh   CLKP a4  VSS VSS VDD VDD hh  sky130_fd_sc_hd__and2_2    $ late high half
 
 *---------------------------------------- early coarse decision
-* Q1 is sampled when tap 2 falls, 24 to 40 ns into the low half. A coarse
+* Q1 is held from the fall of tap 2, 24 to 40 ns into the low half. A coarse
 * decision by then with no fine one marks a residue below the range. Above it
 * the fine decision goes missing only after a coarse decision later than 75 ns,
-* or none at all.
-xa2n  a2   VSS VSS VDD VDD a2n  sky130_fd_sc_hd__inv_1
-xear  a2n  Q1  VSS VSS VDD VDD EARLY sky130_fd_sc_hd__dfxtp_1
+* or none at all. The latch opens again at tap 2 of the high half, after PR has
+* cleared Q1. A kit flip-flop in its place flipped with D low in a conversion
+* deck under trapezoidal integration (design note 1.5).
+xear  Q1   a2  VSS VSS VDD VDD EARLY sky130_fd_sc_hd__dlxtp_1
 
 *---------------------------------------- stage controls
 xrun  LRUN  VSS VSS VDD VDD RUN  sky130_fd_sc_hd__buf_1

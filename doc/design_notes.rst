@@ -47,8 +47,8 @@ at ss_cold and 1.404429 V at tt (signoff sim of overrange, extracted core,
 cells of commit db17c3e).
 
 The sequencer now reads READY, which the sub-ADC raises once both latches
-have resolved, and EARLY, Q1 sampled by a kit flip-flop in the switch driver
-at delay tap 2. Without READY it takes -1 if EARLY is high (the coarse
+have resolved, and EARLY, Q1 held by a kit latch in the switch driver from
+the fall of delay tap 2. Without READY it takes -1 if EARLY is high (the coarse
 decision came at once and the fine ramp cannot reach its target, which happens
 only below the range) and +1 if not. DH and DL come from the reference side of
 each latch, so they read high until the latch resolves, and a fine decision
@@ -81,7 +81,46 @@ in the last 15 ns.
      - 78.8
      - 0
 
-1.5 Ten decisions, not nine
+`make overrange` converts 1.400 to 1.460 V in 5 mV steps at ss_cold (trim
+code 9) and ff_hot (trim code 6), finds from those conversions the held
+residue at which each set's next coarse decision turns late, and adds two
+levels aimed into the window of each of the first three cycles that have one
+in the sweep. The aim is made from the held residues of the grid, which lie
+5 mV of input apart, so it lands only near the windows, which are 0.1 to
+0.3 mV of input wide there. The following table gives every code of the run
+(cells of commit db17c3e, with EARLY still a flip-flop).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Coarse decisions in the last 15 ns
+   * - ss_cold
+     - 1023 at every level but 1.4130302 V, which read 1022 (design note 1.5)
+     - cycle 4 at 68.5 ns (1.425 V)
+   * - ff_hot
+     - 1023 at every one of the 19 levels
+     - cycle 6 at 75.4 ns (1.41 V), cycle 5 at 76.9 ns (1.4197086 V)
+
+No code fell as the input rose except the 1022 at ss_cold, and every other
+level from 1.41 V read 1023. With EARLY held by the latch, 1.4130302 and
+1.45 V read 1023 at ss_cold (OVERRANGE_LEVELS run of the same bench); the
+whole sweep was not run again with the latch.
+
+1.5 A flip-flop flipped under trapezoidal integration
+-----------------------------------------------------
+EARLY was first a kit flip-flop clocked at the fall of tap 2. `make overrange`
+at ss_cold read 1.4130302 V as 1022: in cycle 9 the flip-flop went high while
+its D input, Q1, stayed below 0.1 mV (conversion deck at trim code 9, cells of
+commit db17c3e). The same deck with the default truncation tolerance, or with
+Gear integration, kept it low and read 1023, so the flip came from the
+trapezoidal ringing that `.option xtrtol=7` of the conversion decks lets
+through. Gear took 238 s of CPU against 173 s for the conversion, too much for
+every conversion of the sign-off run. A transparent latch (dlxtp), open while
+tap 2 is high, kept EARLY low in the same deck in 177 s and is now used.
+
+1.6 Ten decisions, not nine
 ---------------------------
 The sequencer takes d1 from the sub-ADC on the tracked input at the end of
 cycle 0 and one decision in each of cycles 1 to 9, so the correction sums ten

@@ -454,9 +454,9 @@ the cover that exists. Figures name the run that made them.
        d = -1, so an input a little above 1.4 V can read as low as 767.
      - high
      - The sub-ADC gives READY once both latches have resolved, and its
-       outputs read high until then. The switch driver samples Q1 at delay
-       tap 2 (23.6, 28.9 and 39.5 ns into the low half at ff_hot, tt and
-       ss_cold) as EARLY. The sequencer takes d from DH and DL when READY is
+       outputs read high until then. A latch in the switch driver holds Q1
+       from the fall of delay tap 2 (23.6, 28.9 and 39.5 ns into the low half
+       at ff_hot, tt and ss_cold) as EARLY. The sequencer takes d from DH and DL when READY is
        high, and otherwise -1 if EARLY is high and +1 if not (design note
        1.4). The review's own fix, a strobe in every low half read after the
        edge, needs the sequencer to read later than the rising edge, so a
@@ -522,10 +522,10 @@ the cover that exists. Figures name the run that made them.
        (benches/studies.toml, bench convert), and prints the trim code, the
        code, the ideal code, the error and the CPU minutes. The README's
        results name the view of each bench.
-     - At tt, 0.9 V reads 513 against 512 at trim code 8, 7 conversions
-       and 34.5 CPU minutes, 20.8 minutes with three runs at a time (signoff
-       sim of convert in benches/studies.toml, extracted core, working tree
-       of commit db17c3e before the sub-ADC's output polarity changed).
+     - `make convert LEVEL=0.9` on a fresh clone at commit db17c3e with an
+       empty HOME: 0.9 V reads 512 against 512 at trim code 8, from 7
+       conversions and 32.7 CPU minutes, 19 minutes of wall time with the
+       layout on a loaded machine.
 
 6. Review of the time-out rule
 ==============================
@@ -598,7 +598,7 @@ open.
        sampled again in every low half before the sequencer reads it.
      - The logic bench's reset and mid-conversion reset sections.
    * - T6
-     - The tap that samples EARLY is an analog timer that the plan does
+     - The tap that closes the EARLY latch is an analog timer that the plan does
        not list.
      - low
      - Tap 2 is the existing RC delay on res_high_po and MIM that already
@@ -612,9 +612,9 @@ open.
      - The EARLY flip-flop loads Q1 in the drawn core and its clock may
        disturb the fine decision.
      - low
-     - Q1 drives the flip-flop's D input in place of the sequencer's input
+     - Q1 drives the latch's D input in place of the sequencer's input
        buffer, a load of the same size, so the core is not redrawn. The
-       flip-flop sits in the switch driver beside the other tap gates.
+       latch sits in the switch driver beside the other tap gates.
      - residue, with fine margin and handover at every corner in the
        sign-off run.
    * - T8

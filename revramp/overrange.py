@@ -110,6 +110,7 @@ def fill(first):
 
 #---------------------------------------- conversions above the range
 SWEEP = numpy.round(numpy.arange(1.400, 1.4601, 0.005), 4)
+DECISION_FLAGS = ("dh", "dl", "early", "ready")
 CYCLES = range(1, 10)
 AIMED_WINDOWS = 3
 FULL = converter.FULL_SCALE - 1
@@ -121,19 +122,27 @@ def low_half(cycle):
 
 
 def cycle_reads():
-    """Coarse decision and held residue of every residue cycle."""
-    lines = [".save v(xadc.xstage.vo) v(xadc.xstage.s) v(xadc.xstage.xcore.e1)"]
+    """Coarse decision, held residue and the sequencer's inputs at the edge of every residue cycle."""
+    flags = " ".join(f"v(xadc.{flag})" for flag in DECISION_FLAGS)
+    lines = [f".save v(xadc.xstage.vo) v(xadc.xstage.s) v(xadc.xstage.xcore.e1) {flags}"]
     for cycle in CYCLES:
         start = low_half(cycle)
+        edge = start + convert.PERIOD / 2 - 0.05
         lines.append(f".meas tran coarse{cycle} when v(xadc.xstage.xcore.e1)={{vdd/2}} fall=1 td={start:.3f}n")
         lines.append(f".meas tran held{cycle} find v(xadc.xstage.vo) when v(xadc.xstage.s)={{vdd/2}} fall=1 td={start:.3f}n")
+        lines += [f".meas tran {flag}{cycle} find v(xadc.{flag}) at={edge:.3f}n" for flag in DECISION_FLAGS]
     return "\n".join(lines)
 
 
+def decisions(values, half):
+    """d that the sequencer takes at the end of each residue cycle, from its inputs there."""
+    return {cycle: decision({flag: values[f"{flag}{cycle}"] > half for flag in DECISION_FLAGS}) for cycle in CYCLES}
+
+
 def conversions(levels, trim_code, folder, tag):
-    """(level, code, {cycle: coarse decision in ns or None}, {cycle: held residue}, cpu s) of each level."""
+    """(level, code, {cycle: coarse decision in ns or None}, {cycle: held residue}, cpu s, {cycle: d}) of each level."""
     expect = ["valid_rise", "vdd_level", *convert.CODE_BITS] + [f"{name}{cycle}" for cycle in CYCLES
-                                                              for name in ("coarse", "held")]
+                                                              for name in ("coarse", "held", *DECISION_FLAGS)]
     jobs = [(convert.conversion_deck(level, trim_code, extra=cycle_reads()), folder, f"{tag}_{index}", expect)
             for index, level in enumerate(levels)]
     rows = []
@@ -141,7 +150,8 @@ def conversions(levels, trim_code, folder, tag):
         coarse = {cycle: (values[f"coarse{cycle}"] * 1e9 - low_half(cycle)) for cycle in CYCLES}
         coarse = {cycle: at if at < residue.HALF else None for cycle, at in coarse.items()}
         held = {cycle: values[f"held{cycle}"] for cycle in CYCLES}
-        rows.append((level, convert.code_of(values), coarse, held, seconds))
+        rows.append((level, convert.code_of(values), coarse, held, seconds,
+                     decisions(values, values["vdd_level"] / 2)))
     return rows
 
 
@@ -150,7 +160,7 @@ def window_bracket(rows):
     brackets = {}
     for parity in (1, 0):
         early, never = [], []
-        for level, _, coarse, held, _ in rows:
+        for level, _, coarse, held, _, _ in rows:
             for cycle in CYCLES:
                 if cycle % 2 != parity:
                     continue
@@ -188,19 +198,24 @@ def aimed_levels(rows, brackets):
 def sweep():
     folder = ngspice.work_folder("overrange_sweep")
     trim_code = int(os.environ.get("OVERRANGE_TRIM", "8"))
-    rows = conversions(list(SWEEP), trim_code, folder, "grid")
-    brackets = window_bracket(rows)
-    for parity, (low, high) in sorted(brackets.items()):
-        print(f"note: set {'A' if parity else 'B'} decides late from a held {low:.5f} V and never from {high:.5f} V")
-    rows += conversions(aimed_levels(rows, brackets), trim_code, folder, "aimed")
+    if "OVERRANGE_LEVELS" in os.environ:
+        rows = conversions([float(level) for level in os.environ["OVERRANGE_LEVELS"].split()], trim_code, folder, "given")
+    else:
+        rows = conversions(list(SWEEP), trim_code, folder, "grid")
+        brackets = window_bracket(rows)
+        for parity, (low, high) in sorted(brackets.items()):
+            print(f"note: set {'A' if parity else 'B'} decides late from a held {low:.5f} V and never from {high:.5f} V")
+        rows += conversions(aimed_levels(rows, brackets), trim_code, folder, "aimed")
 
     falls, short, cpu = 0, 0, 0.0
     previous = None
-    for level, code, coarse, _, seconds in sorted(rows, key=lambda row: row[0]):
+    for level, code, coarse, _, seconds, taken in sorted(rows, key=lambda row: row[0]):
         cpu += seconds
         late = " ".join(f"{cycle}:{'none' if at is None else f'{at:.1f}'}" for cycle, at in coarse.items()
                         if at is None or at > residue.HALF - WINDOW)
-        print(f"note: {level:.7f} V reads {code}, late or missing coarse decisions (cycle:ns) {late or 'none'}")
+        shown = " ".join(f"{d:+d}" for d in taken.values())
+        print(f"note: {level:.7f} V reads {code}, d of cycles 1 to 9 {shown}, "
+              f"late or missing coarse decisions (cycle:ns) {late or 'none'}")
         falls += previous is not None and code < previous
         short += level >= 1.41 and code != FULL
         previous = code

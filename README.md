@@ -220,10 +220,12 @@ signoff/revramp.toml does, without the model fit, and converts LEVEL at the
 trim code that it solves. It prints the trim code, the code, the code of an
 ideal stage with the sequencer's redundancy correction (ideal_code), the
 difference in LSB (error_lsb) and the CPU minutes of its ngspice runs
-(cpu_min), and leaves its decks and logs in build/convert_tt. At tt, 0.9 V
-read 513 at trim code 8 against an ideal 512. The 7 conversions took 34.5 CPU
-minutes and 21 minutes of wall time with WORKERS=3, which caps the ngspice
-runs at three at once (one a core when unset).
+(cpu_min), and leaves its decks and logs in build/convert_tt. Run on a fresh
+clone at commit db17c3e with an empty HOME, it read 0.9 V as 512 at trim code
+8, against an ideal 512. Its 7 conversions took 32.7 CPU minutes, and the
+command 19 minutes of wall time, layout included, on a machine that was
+running other simulations at the same time. WORKERS caps the ngspice runs at
+that many at once (one a core when unset).
 
 The following command builds the sequencer views and the core's layout, runs
 the tests, and then runs `signoff run` on each configuration in signoff/.
