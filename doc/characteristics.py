@@ -31,6 +31,10 @@ VIEWS = {
 }
 
 
+# rows whose figure compares two views
+ROW_VIEWS = {"model_agreement": "model against extracted"}
+
+
 class TableError(Exception):
     pass
 
@@ -115,7 +119,7 @@ def table(rows, found, run):
         lines += [
             f"   * - {row.get('about', row['name'])} ({row['name']})",
             f"     - {limit(row)}",
-            f"     - {VIEWS.get(bench, bench)}, {bench}",
+            f"     - {ROW_VIEWS.get(row['name'], VIEWS.get(bench, bench))}, {bench}",
             *[f"     - {value}" for value in corners],
             f"     - {samples}",
         ]

@@ -134,22 +134,26 @@ has no periodic noise analysis and its devices are silent in transient.
 
 Each curve is drawn by doc/plots.py from the outputs of the run named in its
 title. The code error after trim is taken against the ideal line at each
-corner by `make sweep`, which trims the part as the tester does and then
-converts evenly spaced levels at the trim code.
+corner by `make sweep LEVELS=12`, which trims the part as the tester does and
+then converts 12 evenly spaced levels at the trim code (cells of commit
+db17c3e, with EARLY still a flip-flop, which no level of the range uses).
 
 .. image:: code_error.png
 
 The residue of set A at d = 0 over the output swing, with its best-fit line
-and the deviation from it, comes from the residue bench at tt.
+and the deviation from it, comes from the residue bench at tt of the CI run
+at commit da09874.
 
 .. image:: residue.png
 
 The spectrum of a -1 dBFS coherent sine of 4096 conversions on the model at
-ff_hot, the corner with the lowest SNDR, is shown below.
+ff_hot, the corner with the lowest SNDR, comes from the model bench of the
+same run.
 
 .. image:: spectrum.png
 
-The drawn core is rendered from its GDS by layout/revramp_core_png.py.
+The drawn core, 77344 um2 by the sign-off run's count, is rendered from its
+GDS by layout/revramp_core_png.py.
 
 .. image:: revramp_core_layout.png
 
@@ -297,4 +301,7 @@ figure.
   code 15 at tt and at codes 12 and 15 at ff_hot.
 - The CMFB and source benches take the preamplifier and the ramp sources from
   their schematics, not from the drawn core.
-- The sign-off run takes longer than its 45-minute target.
+- The sign-off run took 102 minutes on 8 cores in the CI run at commit
+  da09874, against a 45-minute target and a 95-minute bound.
+- The release run of the sign-off configuration, with its release bars, has
+  not been made.

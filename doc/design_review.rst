@@ -465,8 +465,10 @@ the cover that exists. Figures name the run that made them.
        3, 4 and 3 coarse decisions in the last 15 ns at ss_cold, tt and
        ff_hot; read through Q1 and Q2 as before, the cycles at 1.352714 V
        (ss_cold) and 1.404429 V (tt) give d = -1 (signoff sim of overrange,
-       extracted core, cells of commit db17c3e). make overrange: design
-       note 1.4. The logic bench's timing section.
+       extracted core, cells of commit db17c3e). CI run at commit da09874,
+       with EARLY in a latch: 0 wrong decisions at every corner, with 4, 3
+       and 3 coarse decisions in the last 15 ns at tt, ss_cold and ff_hot.
+       make overrange: design note 1.4. The logic bench's timing section.
    * - X6
      - The planned model fits and the trim's extra conversions do not fit
        the CI time.

@@ -34,6 +34,10 @@ time on the extracted core). Every stage bench of signoff/revramp.toml takes
 the extracted core through its layout key. The other blocks are one SPICE
 subcircuit a file under cells/, and cells/revramp.spice joins them.
 
+The datasheet, doc/datasheet.rst, gives the macro's pins, operating
+conditions, characteristics at every corner, timing, power, production trim
+and known limits.
+
 ## 2. Ports
 
 The macro has the ports in the following table.
@@ -54,7 +58,7 @@ The macro has the ports in the following table.
 The table below gives every row of the specification, and the project's own
 rows, with its figure at each corner. Corners are tt (1.8 V, 27 C), ss_cold
 (1.7 V, -40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C). Every
-figure comes from the whole CI run at commit 24a60c6 on a clean clone, which
+figure comes from the whole CI run at commit da09874 on a clean clone, which
 ended with SIGNOFF OPEN for revramp (every row that failed stands in
 signoff/pending) and SIGNOFF PASS for revramp_core. The view column names
 what the bench simulates. Extracted means the drawn core, extracted with its
@@ -67,48 +71,64 @@ core's stage at the same corner.
 |---|---|---|---|---|---|---|---|
 | Code error after trim, typical (LSB) | at most 3 | extracted | 1.000 | | | convert | met |
 | Code error after trim, every corner (LSB) | at most 4 | extracted | 1.000 | 1.000 | 1.000 | convert | met |
-| Code error before trim (LSB) | printed | extracted | 0 | 3 | 9 | convert | |
-| Trim code, offset per code between codes 4 and 8 (LSB) | printed | extracted | 8, -3.0 | 9, -2.75 | 6, -3.5 | convert | |
+| Code error before trim (LSB) | printed | extracted | 1 | 3 | 9 | convert | |
+| Trim code, offset per code between codes 4 and 8 (LSB) | printed | extracted | 8, -2.875 | 9, -2.75 | 6, -3.5 | convert | |
 | Offset left at the trim code (LSB) | printed | extracted | 0.667 | 0.500 | -0.167 | convert | |
-| Code error with mismatch, 3 samples (LSB) | at most 3 | extracted | 1.714, 1.000, 1.286 | | | convert | met (trim codes 9, 8, 9) |
+| Code error with mismatch, 3 samples (LSB) | at most 3 | extracted | 1.571, 1.000, 1.857 | | | convert | met (trim codes 9, 8, 8) |
 | Inputs beyond the range, distance from code 0 and 1023 | at most 0 | extracted | 0, 0 | 0, 0 | 0, 0 | convert | met |
+| Wrong decisions above the range, late coarse decisions | at most 0 | extracted | 0 | 0 | 0 | overrange | met (4, 3 and 3 cycles in the last 15 ns) |
 | Model against transistors on the 8 levels (LSB) | at most 2 | model, extracted | 1 | 2 | 1 | convert | met |
-| SNDR, -1 dBFS (dB) | at least 50 | model | 59.41 | 59.59 | 58.67 | model | met, and the 55 dB stretch row |
-| SFDR, -1 dBFS (dB) | at least 60 | model | 81.19 | 82.07 | 76.12 | model | met |
-| Residue deviation (mV) | at most 1.0 | extracted | 0.072 | 0.188 | 0.165 | residue | met |
+| SNDR, -1 dBFS (dB) | at least 50 | model | 59.39 | 59.61 | 58.66 | model | met, and the 55 dB stretch row |
+| SFDR, -1 dBFS (dB) | at least 60 | model | 79.98 | 83.09 | 73.98 | model | met |
+| Residue deviation (mV) | at most 1.0 | extracted | 0.091 | 0.195 | 0.086 | residue | met |
 | Fine ramp margin (%) | at least 20 | extracted | 44.5 | 29.3 | 50.7 | residue | met |
 | Handover margin (mV) | printed | extracted | 70 | 46 | 91 | residue | |
-| DAC step error (mV) | printed | extracted | -0.69 | -0.54 | -0.94 | residue | |
+| DAC step error (mV) | printed | extracted | -0.63 | -0.53 | -0.87 | residue | |
 | Coarse headroom (V) | at least 1.4 | schematic | 1.592 | 1.533 | 1.644 | sources | met |
-| Input-referred noise, estimate (uV rms) | at most 250 | extracted | 181.8 | 169.0 | 216.4 | noise | met; the 150 uV stretch row is missed |
-| Power (mW) | at most 0.8 | extracted | 0.528 | | | power | met |
+| Input-referred noise, estimate (uV rms) | at most 250 | extracted | 181.7 | 169.0 | 216.4 | noise | met; the 150 uV stretch row is missed |
+| Power (mW) | at most 0.8 | extracted | 0.529 | | | power | met |
 | CMFB phase margin (deg) | at least 45 | schematic | 55.1 | 54.5 | 57.6 | cmfb | met |
 | Bias start-up (us) | at most 10 | schematic | 0.69 | 0.72 | 0.52 | startup | met |
-| First sample after a held reset, VO - VIN (mV) | at most 0.49 | extracted | 0.034 | 0.014 | 0.028 | powerup | met |
-| Switch device voltage (V) | at most 1.95 | extracted | 1.931 | 1.939 | 1.993 | oxide | missed at ff_hot for 0.219 ns, out of reach after four attempts |
+| First sample after a held reset, VO - VIN (mV) | at most 0.49 | extracted | 0.037 | 0.015 | 0.012 | powerup | met |
+| Switch device voltage (V) | at most 1.95 | extracted | 1.929 | 1.939 | 1.993 | oxide | missed at ff_hot for 0.225 ns, out of reach after four attempts |
 | Fine decision time of the core (ns) | at most 5.5 | extracted | 3.603 | 4.364 | 3.443 | decision | met |
-| Logic bench, reset test, flow | | | | | | logic, flow | not built |
+| Logic bench: failed checks, unknown outputs after reset | at most 0, 0 | RTL and model in Icarus | 0, 0 | | | logic | met |
+| Stock flow: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | routed gates | 0, 6.882, 0.283 | | | flow | met, worst of the slow and fast corners |
 
 The power deck takes the extracted core through the layout key, as every
 stage bench does. The fine decision time is the row of
-signoff/revramp_core.toml in the same run. The planted model fault (C2 about 3% small in
-both sets) brings SNDR to 46.34, 46.24 and 46.25 dB at tt, ss_cold and ff_hot
-in the same run, so spec:sndr catches it.
+signoff/revramp_core.toml in the same run. The planted faults are caught in
+the same run: the model fault (C2 about 3% small in both sets) brings SNDR to
+46.28 to 46.34 dB (spec:sndr), the start-up device left out gives 40 us at
+ss_cold (spec:bias_startup), the correction sum without its carry-in fails
+21815 checks of the logic bench (spec:logic_bench), and the crossed input-pair
+drains of the drawn core fail LVS.
 
-The run took 94.7 minutes on 8 cores and 706 minutes of CPU (user and system,
-measured around .ci/run), against the 45 minute target. The table below gives
-each bench's CPU in that run, from the cpu_min figure that each command bench
-prints (the total of its ngspice runs) and from the file times of the decks.
+With its release bars (`signoff run signoff/revramp_core.toml --release`,
+on the clone of the CI run at commit da09874), the core's configuration ends
+with SIGNOFF PASS. The release run of signoff/revramp.toml has not been made
+yet; its one open row in that CI run is switch_oxide, recorded as out of
+reach, and signoff/pending still holds the items in its list.
+
+The run took 102 minutes on 8 cores and 743 minutes of CPU (user and system,
+measured around .ci/run), against the 45 minute target, and did not keep
+within 95 minutes (signoff/pending, ci_time). The table below gives each
+bench's CPU in that run, from the cpu_min figure that each command bench
+prints (the total of its ngspice runs, or of its flow) and from the file
+times of the decks.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| convert | 3 corners, 3 samples, 16 to 18 conversions each, model fit at the corners | 449 (69 to 86 a run) |
-| residue | 3 corners, 4 to 8 conversions and 35 cycles each | 154 |
-| model | 3 corners, 15 to 16 cycles, a staircase, a step and the noise runs each | 26 |
+| convert | 3 corners with 16 to 18 conversions and the model fit, 3 samples with 14 conversions | 441 (58 to 94 a run) |
+| residue | 3 corners, 4 to 8 conversions and 35 cycles each | 159 |
+| model | 3 corners, 15 to 16 cycles, a staircase, a step and the noise runs each | 29 |
+| overrange | 3 corners, 12 residue cycles each | 26 |
 | power | tt, one conversion with the logic as gates | about 22 |
-| noise, oxide, powerup | 3 corners each | 10 |
+| noise, oxide, powerup | 3 corners each | 11 |
 | sources, cmfb, startup | 3 corners each | about 6 |
-| faults | model fault at 3 corners, start-up fault | about 30 |
+| flow | the stock OpenROAD flow, slow and fast corners | 5 |
+| logic | the Icarus bench and the model's ramp | 1 |
+| faults | model fault at 3 corners, start-up fault, logic fault | about 30 |
 | revramp_core | layout, DRC, LVS, extraction, decision bench | about 5 |
 
 ## 4. Production trim
