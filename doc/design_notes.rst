@@ -105,8 +105,26 @@ in the sweep. The aim is made from the held residues of the grid, which lie
 
 No code fell as the input rose except the 1022 at ss_cold, and every other
 level from 1.41 V read 1023. With EARLY held by the latch, 1.4130302 and
-1.45 V read 1023 at ss_cold (OVERRANGE_LEVELS run of the same bench); the
-whole sweep was not run again with the latch.
+1.45 V read 1023 at ss_cold (OVERRANGE_LEVELS run of the same bench), and the
+whole sweep was then run again at both corners (cells of commit cc89390), as
+the following table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Coarse decisions in the last 15 ns
+   * - ss_cold
+     - 1023 at every one of the 19 levels
+     - cycle 4 at 69.3 ns (1.425 V)
+   * - ff_hot
+     - 1023 at every one of the 19 levels
+     - cycle 6 at 72.2 ns (1.41 V), cycle 5 at 74.0 ns (1.4196824 V)
+
+No code falls as the input rises, and every input from 1.41 V reads 1023.
+Four conversions of the 38 land in a late window, because the aim is taken
+from grid levels 5 mV apart.
 
 1.5 A flip-flop flipped under trapezoidal integration
 -----------------------------------------------------

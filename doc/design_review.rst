@@ -468,7 +468,9 @@ the cover that exists. Figures name the run that made them.
        extracted core, cells of commit db17c3e). CI run at commit da09874,
        with EARLY in a latch: 0 wrong decisions at every corner, with 4, 3
        and 3 coarse decisions in the last 15 ns at tt, ss_cold and ff_hot.
-       make overrange: design note 1.4. The logic bench's timing section.
+       make overrange at cells of commit cc89390: every level from 1.400 to
+       1.460 V reads 1023 at ss_cold and ff_hot (design note 1.4). The logic
+       bench's timing section.
    * - X6
      - The planned model fits and the trim's extra conversions do not fit
        the CI time.
@@ -524,10 +526,10 @@ the cover that exists. Figures name the run that made them.
        (benches/studies.toml, bench convert), and prints the trim code, the
        code, the ideal code, the error and the CPU minutes. The README's
        results name the view of each bench.
-     - `make convert LEVEL=0.9` on a fresh clone at commit db17c3e with an
-       empty HOME: 0.9 V reads 512 against 512 at trim code 8, from 7
-       conversions and 32.7 CPU minutes, 19 minutes of wall time with the
-       layout on a loaded machine.
+     - `make convert LEVEL=0.9` on a fresh clone with an empty HOME: 0.9 V
+       reads 512 at trim code 8 at commit db17c3e and 513 at commit cc89390,
+       against 512, from 7 conversions and 32.7 and 35.0 CPU minutes, 19
+       minutes of wall time each with the layout on a loaded machine.
 
 6. Review of the time-out rule
 ==============================

@@ -241,10 +241,11 @@ trim code that it solves. It prints the trim code, the code, the code of an
 ideal stage with the sequencer's redundancy correction (ideal_code), the
 difference in LSB (error_lsb) and the CPU minutes of its ngspice runs
 (cpu_min), and leaves its decks and logs in build/convert_tt. Run on a fresh
-clone at commit db17c3e with an empty HOME, it read 0.9 V as 512 at trim code
-8, against an ideal 512. Its 7 conversions took 32.7 CPU minutes, and the
-command 19 minutes of wall time, layout included, on a machine that was
-running other simulations at the same time. WORKERS caps the ngspice runs at
+clone at commit cc89390 with an empty HOME, it read 0.9 V as 513 at trim code
+8, against an ideal 512, within the 3 LSB of the typical corner. Its 7
+conversions took 35.0 CPU minutes, and the command 19 minutes of wall time,
+layout included, on a machine that was running other simulations at the same
+time. WORKERS caps the ngspice runs at
 that many at once (one a core when unset).
 
 The following command builds the sequencer views and the core's layout, runs
