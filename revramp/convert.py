@@ -138,7 +138,7 @@ def production_trim(folder, side_points=(), **deck):
 
     def tested(codes):
         points = tester_points(codes)
-        extra = list(side_points) if not cpu else []
+        extra = list(side_points) if codes == trim.FIRST_CODES else []
         codes_read, seconds = convert(points + extra, folder, **deck)
         side_codes.extend(codes_read[len(points):])
         cpu.extend(seconds)
