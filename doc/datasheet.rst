@@ -124,8 +124,14 @@ simulates: extracted means the drawn core, extracted with its parallel fingers
 merged, with every other block from its schematic; schematic means every block
 from its schematic; model means the real-number model of section 9, with
 parameters fitted at the same corner from residue cycles of the extracted
-stage. The input-referred noise is an estimate from .noise, because ngspice
-has no periodic noise analysis and its devices are silent in transient.
+stage. The PDK's logic cells inside the stage (switch drivers, sub-ADC) are
+taken from the PDK's cell netlists, which carry no junction areas or wiring,
+and each conversion of the convert bench is the first after the operating
+point. The code error, the trim code and the error before trim were not
+measured on conversions after the first or with those cells' junction areas
+and wiring. The input-referred noise is an estimate from .noise, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient.
 
 .. include:: characteristics.rst
 
@@ -201,18 +207,20 @@ also reads +1.
 
 RST_N is asynchronous. While it is low the sequencer holds cycle 10, with the
 input tracked and every set idle, and VALID low. The first VALID comes at the
-twelfth rising edge after RST_N rises. A reset in the middle of a conversion
-abandons it, and the next conversion is correct.
+twelfth rising edge after RST_N rises. The first conversion after the supply
+comes up reads low, outside the code-error rows at the typical corner, and is
+to be discarded. A reset in the middle of a conversion abandons it, and the
+next conversion is correct.
 
 7. Power
 ========
 
 The supply and reference power at 500 kS/s is simulated at tt over one
 conversion with the sequencer synthesised onto kit gates and every analog
-block on transistors, the core extracted (power in section 4). The bias
-settles within the start-up row's time after the supply ramp, and the first
-sample after a held reset, with every bootstrap capacitor empty, lies within
-half an LSB of VIN.
+block on transistors, the core extracted (power in section 4). The fine-source
+bias current (IBFIN), which the start-up row times, settles within that row's
+time after the supply ramp, and the first sample after a held reset, with
+every bootstrap capacitor empty, lies within half an LSB of VIN.
 
 8. Production trim
 ==================

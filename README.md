@@ -63,8 +63,13 @@ ended with SIGNOFF OPEN for revramp (every row that failed stands in
 signoff/pending) and SIGNOFF PASS for revramp_core. The view column names
 what the bench simulates. Extracted means the drawn core, extracted with its
 parallel fingers merged (design note 5.9), with the other blocks from their
-schematics. Schematic means every block from its schematic. Model means the
-real-number model with its parameters from residue cycles of the extracted
+schematics. The PDK's logic cells inside the stage (switch drivers, sub-ADC)
+are taken from the PDK's cell netlists, which carry no junction areas or
+wiring, and each conversion of the convert bench is the first after the
+operating point. The code error, the trim code and the error before trim were
+not measured on conversions after the first or with those cells' junction
+areas and wiring. Schematic means every block from its schematic. Model means
+the real-number model with its parameters from residue cycles of the extracted
 core's stage at the same corner.
 
 | Row | Limit | View | tt | ss_cold | ff_hot | Bench | Status |
